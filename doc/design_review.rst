@@ -1,0 +1,92 @@
+Design review findings
+======================
+
+The plan was read against the specification in two reviews. The first gave findings R1 to R8. The second, a later reading of the plan, gave cases S1 to S4. This table keeps, for each, the failing case, its severity, what was done, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row says so, and the open item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - An ABBA row with shared diffusion joins the two sources of a pair, so the OTA's degeneration between them is shorted or LVS fails. An end dummy beside a drain is a real device to LVS.
+     - high
+     - Every device letter is its own island of an even finger count (source, drain, source), and a dummy is an island whose gate and both diffusions sit on one rail. mirror_simple is drawn this way now. The split-source pairs come with the pairs primitive.
+     - Now: LVS of mirror_simple at three sizes in ``signoff run signoff/primitives.toml``, which matches with the dummy islands (gate, drain, source and bulk on VSS) dropped. Later: LVS of the split-source pairs at three sizes, and of the one-island-a-letter pair.
+   * - R2
+     - The tuning range was computed the wrong way round, and an untrimmed slow corner at 0.82 MHz needs about twice the bias current, which breaks the trimmed supply row at 100 µA nominal.
+     - high
+     - Tuning range 0.4 to 2.5 times nominal, tuning exponent at least 0.3, nominal supply at most 80 µA, and the trimmed supply held at the slow corner by the sizing search.
+     - Later: the unit test of the trim factor (2.10 and 0.54 at an exponent of 0.3, both orders) and the supply_trimmed row at slow. Neither exists yet.
+   * - R3
+     - Headroom was budgeted at nominal bias. At the trimmed slow corner the tails leave saturation and f0 stalls below 0.995 MHz.
+     - high
+     - One degeneration resistor between split sources with a tail half under each side, so the resistor carries no DC. 100 mV of headroom held at 2.5 times IBIAS at slow and at slow and cold.
+     - Later: headroom_mv printed by the ``tune`` bench and held as a goal, the tune bench at slow, and the slow and cold crossing.
+   * - R4
+     - With gm5 set to ω0·C/10 the realised Q is about 9.5, and halving gm5's tail gives Q 11.2 to 11.4, inside the 11.5 limit, so the planted fault is not caught.
+     - medium
+     - gm5 is sized below gm4 by the loading so that the realised Q is 9.8 to 10.3 at tt, with a tail width per damping instance. The sizing search predicts the faulted Q and asks for at least 11.85 at one corner.
+     - Later: the gm5_tail_halved fault at three corners, and a sizing test with the loading at its budget edge.
+   * - R5
+     - Output conductance was charged to Q alone and stated at nominal bias, while gain follows Q and the conductance grows faster than Gm under trim, so gain_trimmed reads −1.06 dB to −1.62 dB at slow.
+     - medium
+     - One combined budget, the output conductance at vo and vm at most 5% of gm5, held at the slow corner's trimmed bias at 85 °C.
+     - Later: the q_trimmed and gain_trimmed rows at slow, and an ``.ac`` of the OTA output admittance at twice the tail current, compared at one point with a hand value.
+   * - R6
+     - A ±8% Gm budget with ±10% MIM puts the fast corner on the 1.2 MHz limit.
+     - medium
+     - Gm budget +6% at fast and −8% at slow, f0 at tt after extraction between 0.98 MHz and 0.99 MHz, and a penalty in the search for an f0 margin under 3% at fast.
+     - Later: the f0 row at fast after extraction, and a hand check of the fast f0 against Gm/C from the OTA ``.ac`` and the MIM corner, within 1%.
+   * - R7
+     - At Q = 10 and θp of 0.3°, a reversed, doubled or missing θp still lands within 20% of the fitted Q, so the τQ and hysteresis proofs cannot fail.
+     - medium
+     - The τQ proof also runs on a study copy with an unenhanced Q near 30. The output conductance comes from its own ``.ac``. The hysteresis proof compares gains point by point within 0.2 dB over a range with at least 0.3 dB of change, on both copies.
+     - Later: deliberate test patches that reverse θp, double it and force α to 1, each of which must fail its proof.
+   * - R8
+     - ``.four`` analyses the last period of the fundamental it is given, so "ten cycles" at f0/10 would miss 2f0 and 3f0 and read near zero.
+     - medium
+     - ``.four`` at this run's f0 over the last period, after 12 time constants, with a maximum step of 1/(400·f0).
+     - Later: the same measurement on a B-source waveform with 1% HD2 and 1% HD3, which must read 1.41%, and on a pure sine, which must read under 0.01%.
+
+Second review
+-------------
+
+The second review worked its cases from the plan alone. The filter is not built yet, so S1 to S3 cannot be simulated. Their arithmetic was redone by hand and holds for the plan, and each rule now stands in the reason of the pending rows that the filter will close. S4 was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - The ``thd`` bench runs only at nominal bias. At the fast corner on its budget, trimming to 1.0 MHz takes IBIAS down to about 0.61 of nominal while the input stays at 141 mV peak, so the third-order error rises 2.2 to 2.8 times. A filter that reads 0.5% at nominal bias reads 1.1% to 1.4% at 1 MHz and still passes every row.
+     - medium
+     - The ``thd`` bench will measure at nominal bias and at the bias that gives 1.0 MHz, and print the larger as thd_pct. The sizing search will hold both.
+     - Not built yet. Pending rows bandpass:spec:thd, bandpass:spec:thd_mc and yanora:sizing:optuna carry the rule.
+   * - S2
+     - OUT is the resonator node, so any load capacitance adds to C7. A 0.5 pF load lowers f0 by 1/√1.25 and raises Q by 1.118, which puts the slow corner at 0.73 MHz, beyond the 2.5 times trim range, and Q at 11.5.
+     - medium
+     - The filter will state an OUT load capacitance range in its port table and datasheet, every filter bench will carry the nominal load, the sizing search will count it in C7, and both ends of the range will be run.
+     - Not built yet. Pending rows yanora:cell:bandpass, bandpass:spec:f0 and bandpass:spec:tuning carry the rule.
+   * - S3
+     - Every OTA is referred to VCM while C6 and C7 return to VSS. With ripple v on VCM and IN, the node equations at f0 (C6 = C7, gm2 = gm3 = ω0·C, gm5 = gm3/10) give vo = (11 − 10j)·v, about 15 times. A high-value divider on VCM therefore lets a few millivolts of supply ripple reach OUT at tens of millivolts.
+     - medium
+     - The filter will have a VCM-to-OUT ``.ac`` bench, and its port table and datasheet will state the largest VCM ripple and source impedance, with the filter benches run at that impedance.
+     - Not built yet. Pending row yanora:cell:bandpass carries the rule.
+   * - S4
+     - ``alterparam`` takes effect only after ``reset``, which reads the deck again. If that redrew the mismatch, each step of the trim search in tuning_mc would measure another chip.
+     - medium
+     - None needed under signoff, which sets ``.option seed`` for each sample, and under a fixed seed the re-read draws the same mismatch again (see the mismatch-across-reset study). Our own Monte Carlo runs must set a seed for each sample in the same way. The ``tune`` bench will carry the repeat check.
+     - The mismatch-across-reset study (``benches/study/mismatch_reset.sp``). Later: the tune bench's own check that returning to the first bias repeats the first f0, on pending row bandpass:spec:tuning_mc.

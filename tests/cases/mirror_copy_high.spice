@@ -1,0 +1,5 @@
+* stand-in for mirror_simple_medium, an ideal copy 2% high
+.subckt mirror_simple_medium iin iout VSS
+Vsense iin VSS 0
+Fcopy iout VSS Vsense 1.02
+.ends

@@ -1,0 +1,21 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def build_layouts(folder, cells):
+    """Build the named primitives with the project's KLayout entry into folder."""
+    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "yanora/layout/build.py"), "-rd", f"out={folder}", "-rd", f"cells={','.join(cells)}"],
+                          env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: Path(folder) / f"{name}.gds" for name in cells}
+
+
+@pytest.fixture
+def layouts(tmp_path):
+    return lambda *cells: build_layouts(tmp_path / "gds", cells)

@@ -1,0 +1,88 @@
+import pytest
+
+from yanora import records
+
+GOOD_RPPD = {"w": 0.5, "l": 4.0, "segments": 2}
+GOOD_MIRROR = {"polarity": "n", "w": 1.0, "l": 1.0, "fingers": 2, "islands": 1, "ratio": 1}
+
+
+def test_design_file_holds_every_primitive_at_three_sizes():
+    found = records.load()
+    for kind in ("rppd_segment", "ring_psub", "mirror_simple"):
+        assert [name for name in found if name.startswith(kind)] == [f"{kind}_{size}" for size in records.SIZES]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no records"),
+    ("[rppd_segment.small\nw = 0.5", "not valid TOML"),
+    ("rppd_segment = 3", "holds no sizes"),
+])
+def test_empty_or_garbled_file_fails(tmp_path, text, message):
+    source = tmp_path / "design.toml"
+    source.write_text(text)
+    with pytest.raises(records.RecordError, match=message):
+        records.load(source)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="cannot be read"):
+        records.load(tmp_path / "absent.toml")
+
+
+def test_kind_lacking_a_size_fails(tmp_path):
+    source = tmp_path / "design.toml"
+    source.write_text("[rppd_segment.small]\nw = 0.5\nl = 4.0\nsegments = 2\n")
+    with pytest.raises(records.RecordError, match="lacks the sizes medium, large"):
+        records.load(source)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"segments": None}, "missing segments"),
+    ({"spacing": 1.0}, "unknown spacing"),
+    ({"w": "wide"}, "is not a float"),
+    ({"segments": 2.0}, "is not a int"),
+    ({"w": 0.502}, "not on the 0.005 um grid"),
+    ({"segments": 0}, "segments = 0 is below the minimum 1"),
+])
+def test_garbled_record_fails(change, message):
+    table = {key: value for key, value in (GOOD_RPPD | change).items() if value is not None}
+    with pytest.raises(records.RecordError, match=message):
+        records.make("rppd_segment", "small", table)
+
+
+def test_stripe_at_the_rppd_minimum_passes_and_one_grid_under_fails():
+    assert records.make("rppd_segment", "small", GOOD_RPPD | {"w": 0.5}).w == 0.5
+    with pytest.raises(records.RecordError, match="w = 0.495 is below the minimum 0.5"):
+        records.make("rppd_segment", "small", GOOD_RPPD | {"w": 0.495})
+    with pytest.raises(records.RecordError, match="l = 0.495 is below the minimum 0.5"):
+        records.make("rppd_segment", "small", GOOD_RPPD | {"l": 0.495})
+
+
+def test_mirror_limits():
+    assert records.make("mirror_simple", "small", GOOD_MIRROR | {"l": 0.45}).l == 0.45
+    with pytest.raises(records.RecordError, match="l = 0.445 is below the minimum 0.45"):
+        records.make("mirror_simple", "small", GOOD_MIRROR | {"l": 0.445})
+    with pytest.raises(records.RecordError, match="w = 10.005 is above the maximum 10"):
+        records.make("mirror_simple", "small", GOOD_MIRROR | {"w": 10.005})
+    with pytest.raises(records.RecordError, match="must be even"):
+        records.make("mirror_simple", "small", GOOD_MIRROR | {"fingers": 3})
+    with pytest.raises(records.RecordError, match="polarity"):
+        records.make("mirror_simple", "small", GOOD_MIRROR | {"polarity": "x"})
+
+
+def test_unknown_kind_or_size_fails():
+    with pytest.raises(records.RecordError, match="unknown kind"):
+        records.make("ring_nothing", "small", {})
+    with pytest.raises(records.RecordError, match="unknown size"):
+        records.make("rppd_segment", "huge", GOOD_RPPD)
+
+
+@pytest.mark.parametrize("islands, ratio, order", [
+    (1, 1, "DABD"),
+    (2, 1, "DABBAD"),
+    (1, 2, "DBABD"),
+    (2, 2, "DBABBABD"),
+])
+def test_island_order(islands, ratio, order):
+    record = records.make("mirror_simple", "small", GOOD_MIRROR | {"islands": islands, "ratio": ratio})
+    assert record.order == order

@@ -1,0 +1,67 @@
+import argparse
+import sys
+
+import klayout.db as kdb
+
+from .. import kit
+
+
+def problems(path, cell_name, implant="pSD", net="VSS"):
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        return [f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})"]
+    cell = layout.cell(cell_name)
+    if cell is None:
+        return [f"{path}: has no cell {cell_name}"]
+
+    def merged(name, purpose="drawing"):
+        number, datatype = kit.layer(name, purpose)
+        index = layout.find_layer(number, datatype)
+        return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+    found = []
+    activ, metal1, implanted = merged("Activ"), merged("Metal1"), merged(implant)
+    for name, region in (("Activ", activ), ("Metal1", metal1)):
+        pieces = list(region.each())
+        if len(pieces) != 1:
+            found.append(f"{name} of the ring is in {len(pieces)} pieces")
+        elif pieces[0].holes() != 1:
+            found.append(f"{name} of the ring is not closed around one hole")
+    if activ.is_empty() or not (activ - implanted).is_empty():
+        found.append(f"Activ of the ring is not all under {implant}")
+    if not (activ - metal1).is_empty():
+        found.append("Activ of the ring is not all under Metal1")
+
+    # the net's label on the ring's Metal1
+    number, datatype = kit.layer("Metal1", "text")
+    index = layout.find_layer(number, datatype)
+    labels = []
+    if index is not None:
+        texts = cell.begin_shapes_rec(index)
+        while not texts.at_end():
+            shape = texts.shape()
+            if shape.is_text() and shape.text_string == net:
+                point = texts.trans() * kdb.Point(shape.text_pos)
+                labels.append(metal1.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1))).count() > 0)
+            texts.next()
+    if not any(labels):
+        found.append(f"no {net} label on the ring's Metal1")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check that a lone tie ring is one closed piece, tied and labelled.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    found = problems(args.gds, args.cell)
+    for line in found:
+        print(f"{args.cell}: {line}")
+    print(f"{args.cell}: " + ("ring check failed" if found else "ring closed, tied and labelled"))
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+# Runs under KLayout's Python too, so it imports only the standard library.
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+from . import kit
+
+PRIMITIVES = Path(__file__).resolve().parent.parent / "design" / "primitives.toml"
+SIZES = ("small", "medium", "large")
+
+
+class RecordError(Exception):
+    pass
+
+
+def _on_grid(value):
+    steps = value / kit.grid()
+    return math.isclose(steps, round(steps), abs_tol=1e-6)
+
+
+@dataclasses.dataclass(frozen=True)
+class RppdSegment:
+    name: str
+    w: float                # stripe width, um
+    l: float                # stripe length between the heads, um
+    segments: int           # stripes in series
+
+    def check(self):
+        _at_least(self, "w", kit.rule("rppd_minW"))
+        _at_least(self, "l", kit.rule("rppd_minL"))
+        _at_most(self, "w", kit.rule("rppd_maxW"))
+        _at_most(self, "l", kit.rule("rppd_maxL"))
+        _at_least(self, "segments", 1)
+
+
+@dataclasses.dataclass(frozen=True)
+class RingPsub:
+    name: str
+    width: float            # inner box, um
+    height: float
+
+    def check(self):
+        _at_least(self, "width", kit.rule("Act_a"))
+        _at_least(self, "height", kit.rule("Act_a"))
+
+
+@dataclasses.dataclass(frozen=True)
+class MirrorSimple:
+    name: str
+    polarity: str           # n or p
+    w: float                # one finger, um
+    l: float
+    fingers: int            # fingers an island, even, so every island ends on a source
+    islands: int            # islands of the input device
+    ratio: int              # output islands for each input island
+
+    @property
+    def device(self):
+        return {"n": "nmosHV", "p": "pmosHV"}[self.polarity]
+
+    @property
+    def model(self):
+        return {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}[self.polarity]
+
+    @property
+    def order(self):
+        """Island letters along the row: D dummy, A input, B output, centred where the counts allow."""
+        inputs, outputs = self.islands, self.islands * self.ratio
+        if inputs % 2 == 0 and outputs % 2 == 0:
+            half = spread(inputs // 2, outputs // 2)
+            row = half + half[::-1]
+        else:
+            row = spread(inputs, outputs)
+        return "D" + row + "D"
+
+    def check(self):
+        if self.polarity not in ("n", "p"):
+            raise RecordError(f"{self.name}: polarity must be 'n' or 'p', not {self.polarity!r}")
+        if self.polarity == "p":
+            raise RecordError(f"{self.name}: the PMOS mirror needs ring_nwell, which is not built yet")
+        _at_least(self, "w", kit.rule(f"{self.device}_minW"))
+        _at_least(self, "l", kit.rule(f"{self.device}_minL"))
+        _at_most(self, "w", kit.rule(f"{self.device}_maxW"))
+        _at_most(self, "l", kit.rule(f"{self.device}_maxL"))
+        _at_least(self, "fingers", 2)
+        if self.fingers % 2:
+            raise RecordError(f"{self.name}: fingers = {self.fingers} must be even, so that every island ends on a source")
+        _at_least(self, "islands", 1)
+        _at_least(self, "ratio", 1)
+
+
+def spread(count_a, count_b):
+    """count_a letters A and count_b letters B, each spread evenly along a row."""
+    row, placed_a, placed_b = "", 0, 0
+    for _ in range(count_a + count_b):
+        if placed_b == count_b or placed_a < count_a and (placed_a + 0.5) / count_a <= (placed_b + 0.5) / count_b:
+            row, placed_a = row + "A", placed_a + 1
+        else:
+            row, placed_b = row + "B", placed_b + 1
+    return row
+
+
+KINDS = {"rppd_segment": RppdSegment, "ring_psub": RingPsub, "mirror_simple": MirrorSimple}
+
+
+def _at_least(record, field, limit):
+    value = getattr(record, field)
+    if value < limit - 1e-9:
+        raise RecordError(f"{record.name}: {field} = {value} is below the minimum {limit}")
+
+
+def _at_most(record, field, limit):
+    value = getattr(record, field)
+    if value > limit + 1e-9:
+        raise RecordError(f"{record.name}: {field} = {value} is above the maximum {limit}")
+
+
+def make(kind, size, table):
+    """One record from its TOML table, with every field present, typed and within the kit's limits."""
+    name = f"{kind}_{size}"
+    if kind not in KINDS:
+        raise RecordError(f"{name}: unknown kind {kind!r} (known: {', '.join(KINDS)})")
+    if size not in SIZES:
+        raise RecordError(f"{name}: unknown size {size!r} (known: {', '.join(SIZES)})")
+    if not isinstance(table, dict):
+        raise RecordError(f"{name}: a record is a table of fields, not {table!r}")
+    fields = {field.name: getattr(field.type, "__name__", str(field.type)) for field in dataclasses.fields(KINDS[kind]) if field.name != "name"}
+    missing = sorted(set(fields) - set(table))
+    unknown = sorted(set(table) - set(fields))
+    if missing or unknown:
+        raise RecordError(f"{name}: " + "; ".join([f"missing {', '.join(missing)}"] * bool(missing) + [f"unknown {', '.join(unknown)}"] * bool(unknown)))
+    values = {}
+    for field, kind_of in fields.items():
+        value = table[field]
+        if kind_of == "float" and isinstance(value, (int, float)) and not isinstance(value, bool):
+            value = float(value)
+            if not _on_grid(value):
+                raise RecordError(f"{name}: {field} = {value} is not on the {kit.grid()} um grid")
+        elif kind_of == "int" and isinstance(value, int) and not isinstance(value, bool):
+            pass
+        elif kind_of == "str" and isinstance(value, str):
+            pass
+        else:
+            raise RecordError(f"{name}: {field} = {value!r} is not a {kind_of}")
+        values[field] = value
+    record = KINDS[kind](name=name, **values)
+    record.check()
+    return record
+
+
+def load(source=PRIMITIVES):
+    """Every record of a design file, by cell name. A missing, empty or garbled file fails."""
+    source = Path(source)
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise RecordError(f"{source}: cannot be read ({error.strerror})") from None
+    try:
+        tables = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{source}: not valid TOML ({error})") from None
+    if not tables:
+        raise RecordError(f"{source}: holds no records")
+    found = {}
+    for kind, sizes in tables.items():
+        if not isinstance(sizes, dict) or not sizes:
+            raise RecordError(f"{source}: {kind} holds no sizes")
+        for size, table in sizes.items():
+            record = make(kind, size, table)
+            found[record.name] = record
+        absent = [size for size in SIZES if size not in sizes]
+        if absent:
+            raise RecordError(f"{source}: {kind} lacks the sizes {', '.join(absent)}")
+    return found

@@ -1,0 +1,1 @@
+from .ngspice import SimError, corner_lines, parse, run
