@@ -32,7 +32,7 @@ def test_mirror_pins_and_sizes():
     assert len(inputs) == 2 and len(outputs) == 4
     for words in devices:
         assert words[2:6] == ["iin", "VSS", "VSS", "sg13_hv_nmos"]
-        assert words[6:] == ["w=16u", "l=4u", "ng=4", "m=1"]
+        assert words[6:] == ["w=16u", "l=4u", "ng=4"]
 
 
 def test_rppd_segment_is_a_series_chain():
@@ -41,7 +41,7 @@ def test_rppd_segment_is_a_series_chain():
     assert lines[0] == ".subckt rppd_segment_medium a b VSS"
     chain = [line.split()[1:4] for line in lines[1:-1]]
     assert chain == [["a", "n1", "VSS"], ["n1", "n2", "VSS"], ["n2", "b", "VSS"]]
-    assert all("w=0.5u l=10u b=0 m=1" in line for line in lines[1:-1])
+    assert all(line.endswith("w=0.5u l=10u b=0") for line in lines[1:-1])
 
 
 def test_ring_has_only_its_port():
@@ -58,9 +58,8 @@ def test_no_multiplier_on_our_own_subcircuits(tmp_path):
             if not line.startswith("X"):
                 continue
             model = next(word for word in reversed(words) if "=" not in word)
-            multiplier = re.search(r"\bm\s*=\s*(\S+)", line)
-            assert model not in own or not multiplier, line
-            assert not multiplier or multiplier[1] == "1", line
+            assert not re.search(r"\bm\s*=", line), line
+            assert model not in own, line
 
 
 def test_bad_design_file_fails(tmp_path, capsys):

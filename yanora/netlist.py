@@ -15,7 +15,7 @@ def rppd_segment(record):
     nets = ["a", *[f"n{index}" for index in range(1, record.segments)], "b"]
     lines = [f".subckt {record.name} a b VSS"]
     for index in range(record.segments):
-        lines.append(f"XR{index + 1} {nets[index]} {nets[index + 1]} VSS rppd w={_um(record.w)} l={_um(record.l)} b=0 m=1")
+        lines.append(f"XR{index + 1} {nets[index]} {nets[index + 1]} VSS rppd w={_um(record.w)} l={_um(record.l)} b=0")
     return lines + [".ends"]
 
 
@@ -33,7 +33,7 @@ def mirror_simple(record):
         count[letter] += 1
         drain = {"A": "iin", "B": "iout"}[letter]
         lines.append(f"X{letter}{count[letter]} {drain} iin {rail} {rail} {record.model} "
-                     f"w={_um(record.w * record.fingers)} l={_um(record.l)} ng={record.fingers} m=1")
+                     f"w={_um(record.w * record.fingers)} l={_um(record.l)} ng={record.fingers}")
     return lines + [".ends"]
 
 
