@@ -30,10 +30,12 @@ The filter, its OTA cells and the remaining primitives are not built yet. `signo
 
 ## Commands
 
-    make          # builds every layout and netlist, and runs both signoff configurations
+    make          # sets up .venv on first use, builds every layout and netlist, and runs both signoff configurations
     make check    # the test command: make, then pytest, then prints signoff/pending
 
-Both need `PDK_ROOT` set. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for the kit. `make check` is what CI runs.
+These two commands are all that a new user runs. On first use `make` creates `.venv` with `python3 -m venv` and installs the project into it with `pip install -e ".[test]"`, which fetches the Python packages from PyPI. It installs again whenever `pyproject.toml` is newer than `.venv/installed.stamp`. Every Python step then runs in `.venv`, while the layouts are drawn by KLayout's own Python.
+
+Both need `PDK_ROOT` set and `python3` (3.11 or newer) on the path. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for the kit. `make check` is what CI runs.
 
 ## Layout of the repository
 
