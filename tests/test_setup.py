@@ -48,15 +48,17 @@ def test_tests_run_in_the_venv():
     assert Path(sys.prefix).resolve() == (ROOT / ".venv").resolve()
 
 
-def test_stamp_older_than_pyproject_reinstalls(project):
-    set_ages(project, stamp_age=100, pyproject_age=10)
+@pytest.mark.parametrize("stamp_age", [100, 11])
+def test_stamp_older_than_pyproject_reinstalls(project, stamp_age):
+    set_ages(project, stamp_age=stamp_age, pyproject_age=10)
     commands = dry_run(project)
     assert "-m venv .venv" in commands
     assert 'pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"' in commands
 
 
-def test_stamp_newer_than_pyproject_does_nothing(project):
-    set_ages(project, stamp_age=10, pyproject_age=100)
+@pytest.mark.parametrize("pyproject_age", [100, 11])
+def test_stamp_newer_than_pyproject_does_nothing(project, pyproject_age):
+    set_ages(project, stamp_age=10, pyproject_age=pyproject_age)
     assert "pip install" not in dry_run(project)
 
 
