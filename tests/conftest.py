@@ -16,6 +16,14 @@ def build_layouts(folder, cells):
     return {name: Path(folder) / f"{name}.gds" for name in cells}
 
 
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every primitive, built once for the session; tests that change a layout change a copy."""
+    from yanora import records
+
+    return build_layouts(tmp_path_factory.mktemp("gds"), list(records.load()))
+
+
 @pytest.fixture
-def layouts(tmp_path):
-    return lambda *cells: build_layouts(tmp_path / "gds", cells)
+def layouts(built):
+    return lambda *cells: {name: built[name] for name in cells}

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, build_layouts
+from conftest import ROOT
 
 
 def run_build(tmp_path, cells):
@@ -18,11 +18,21 @@ def test_unknown_cell_fails(tmp_path):
     assert "no record for mirror_simple_huge" in done.stdout + done.stderr
 
 
-@pytest.mark.parametrize("name", ["rppd_segment_small", "mirror_simple_small"])
-def test_cell_is_written_with_its_pins(tmp_path, name):
+PAIR_PINS = {"da", "db", "ga", "gb", "sa", "sb", "VSS"}
+PINS = {
+    "rppd_segment_small": {"a", "b", "VSS"},
+    "mirror_simple_small": {"iin", "iout", "VSS"},
+    **{f"pair_{kind}_{size}": PAIR_PINS for kind in ("interdigitated", "common_centroid") for size in ("small", "medium", "large")},
+    **{f"mirror_cascoded_{size}": {"iin", "iout", "vcas", "VDD"} for size in ("small", "medium", "large")},
+    "ring_nwell_small": {"VDD"},
+}
+
+
+@pytest.mark.parametrize("name", list(PINS))
+def test_cell_is_written_with_its_pins(layouts, name):
     import klayout.db as kdb
 
-    path = build_layouts(tmp_path, [name])[name]
+    path = layouts(name)[name]
     layout = kdb.Layout()
     layout.read(str(path))
     cell = layout.cell(name)
@@ -32,16 +42,18 @@ def test_cell_is_written_with_its_pins(tmp_path, name):
             continue
         for shape in cell.each_shape(index):
             labels.add(shape.text_string)
-    assert labels == {"rppd_segment_small": {"a", "b", "VSS"}, "mirror_simple_small": {"iin", "iout", "VSS"}}[name]
+    assert labels == PINS[name]
 
 
-def test_all_shapes_on_the_grid(tmp_path):
+# The common-centroid pair holds its lower half turned by 180 degrees.
+@pytest.mark.parametrize("name", ["mirror_simple_small", "pair_common_centroid_small", "mirror_cascoded_medium"])
+def test_all_shapes_on_the_grid(layouts, name):
     import klayout.db as kdb
 
-    path = build_layouts(tmp_path, ["mirror_simple_small"])["mirror_simple_small"]
+    path = layouts(name)[name]
     layout = kdb.Layout()
     layout.read(str(path))
-    top = layout.cell("mirror_simple_small")
+    top = layout.cell(name)
     for index in layout.layer_indexes():
         shapes = top.begin_shapes_rec(index)
         while not shapes.at_end():

@@ -1,5 +1,7 @@
 import re
 
+import pytest
+
 from yanora import netlist, records
 
 
@@ -60,3 +62,42 @@ def test_bad_design_file_fails(tmp_path, capsys):
     source.write_text("[mirror_simple.small]\npolarity = 'n'\n")
     assert netlist.main([str(tmp_path / "out"), "--design", str(source)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kind, table", [
+    ("pair_interdigitated", {"w": 1.0, "l": 0.5, "fingers": 2, "islands": 2, "dummies": 1}),
+    ("pair_common_centroid", {"w": 0.5, "l": 1.0, "fingers": 2, "islands": 2}),
+])
+def test_pair_has_split_sources(kind, table):
+    record = records.make(kind, "medium", table)
+    lines = cards(netlist.subcircuit(record))
+    assert lines[0] == f".subckt {kind}_medium da db ga gb sa sb VSS"
+    devices = [line.split() for line in lines[1:-1]]
+    sides = {"a": [], "b": []}
+    for words in devices:
+        side = words[0][1].lower()
+        sides[side].append(words[1:6])
+        assert words[6:] == [f"w={table['w'] * 2:g}u", f"l={table['l']:g}u", "ng=2"]
+    for side, found in sides.items():
+        assert found == [[f"d{side}", f"g{side}", f"s{side}", "VSS", "sg13_hv_nmos"]] * (len(devices) // 2)
+    sources = {words[3] for words in devices}
+    assert sources == {"sa", "sb"}
+    assert len(sides["a"]) == len(sides["b"]) == (4 if kind == "pair_common_centroid" else 2)
+
+
+def test_cascoded_mirror_topology():
+    record = records.make("mirror_cascoded", "medium", {"w": 1.0, "l": 1.0, "cascode_w": 2.0, "cascode_l": 0.5,
+                                                        "fingers": 2, "islands": 1, "ratio": 1})
+    lines = cards(netlist.subcircuit(record))
+    assert lines[0] == ".subckt mirror_cascoded_medium iin iout vcas VDD"
+    assert lines[1:-1] == [
+        "XMA1 na iin VDD VDD sg13_hv_pmos w=2u l=1u ng=2",
+        "XMB1 nb iin VDD VDD sg13_hv_pmos w=2u l=1u ng=2",
+        "XCA1 iin vcas na VDD sg13_hv_pmos w=4u l=0.5u ng=2",
+        "XCB1 iout vcas nb VDD sg13_hv_pmos w=4u l=0.5u ng=2",
+    ]
+
+
+def test_nwell_ring_has_only_its_port():
+    record = records.make("ring_nwell", "small", {"width": 5.0, "height": 5.0})
+    assert cards(netlist.subcircuit(record)) == [".subckt ring_nwell_small VDD", ".ends"]

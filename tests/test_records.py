@@ -4,11 +4,14 @@ from yanora import records
 
 GOOD_RPPD = {"w": 0.5, "l": 4.0, "segments": 2}
 GOOD_MIRROR = {"polarity": "n", "w": 1.0, "l": 1.0, "fingers": 2, "islands": 1, "ratio": 1}
+GOOD_PAIR = {"w": 1.0, "l": 0.5, "fingers": 2, "islands": 1, "dummies": 1}
+GOOD_CENTROID = {"w": 0.5, "l": 0.5, "fingers": 2, "islands": 2}
+GOOD_CASCODE = {"w": 1.0, "l": 0.5, "cascode_w": 1.0, "cascode_l": 0.5, "fingers": 2, "islands": 1, "ratio": 1}
 
 
 def test_design_file_holds_every_primitive_at_three_sizes():
     found = records.load()
-    for kind in ("rppd_segment", "ring_psub", "mirror_simple"):
+    for kind in records.KINDS:
         assert [name for name in found if name.startswith(kind)] == [f"{kind}_{size}" for size in records.SIZES]
 
 
@@ -86,3 +89,50 @@ def test_unknown_kind_or_size_fails():
 def test_island_order(islands, ratio, order):
     record = records.make("mirror_simple", "small", GOOD_MIRROR | {"islands": islands, "ratio": ratio})
     assert record.order == order
+
+
+@pytest.mark.parametrize("islands, dummies, order", [
+    (1, 1, "DABD"),
+    (2, 1, "DABBAD"),
+    (3, 2, "DDABBAABDD"),
+])
+def test_interdigitated_order(islands, dummies, order):
+    record = records.make("pair_interdigitated", "small", GOOD_PAIR | {"islands": islands, "dummies": dummies})
+    assert record.order == order
+
+
+def test_common_centroid_rows():
+    record = records.make("pair_common_centroid", "small", GOOD_CENTROID)
+    assert record.rows == ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]
+
+
+@pytest.mark.parametrize("islands", [1, 2, 3, 4])
+def test_common_centroid_sides_share_their_centre(islands):
+    rows = records.make("pair_common_centroid", "small", GOOD_CENTROID | {"islands": islands}).rows
+    for letter in "AB":
+        places = [(column, line) for line, row in enumerate(rows) for column, found in enumerate(row) if found == letter]
+        assert len(places) == 2 * islands
+        assert sum(column for column, _ in places) / len(places) == (len(rows[0]) - 1) / 2
+        assert sum(line for _, line in places) / len(places) == 1.5
+
+
+def test_pair_and_cascode_limits():
+    assert records.make("pair_interdigitated", "small", GOOD_PAIR | {"l": 0.45}).l == 0.45
+    with pytest.raises(records.RecordError, match="l = 0.445 is below the minimum 0.45"):
+        records.make("pair_interdigitated", "small", GOOD_PAIR | {"l": 0.445})
+    with pytest.raises(records.RecordError, match="dummies = 0 is below the minimum 1"):
+        records.make("pair_interdigitated", "small", GOOD_PAIR | {"dummies": 0})
+    with pytest.raises(records.RecordError, match="must be even"):
+        records.make("pair_common_centroid", "small", GOOD_CENTROID | {"fingers": 3})
+    with pytest.raises(records.RecordError, match="islands = 0 is below the minimum 1"):
+        records.make("pair_common_centroid", "small", GOOD_CENTROID | {"islands": 0})
+    assert records.make("mirror_cascoded", "small", GOOD_CASCODE | {"cascode_l": 0.4}).cascode_l == 0.4
+    with pytest.raises(records.RecordError, match="cascode_l = 0.395 is below the minimum 0.4"):
+        records.make("mirror_cascoded", "small", GOOD_CASCODE | {"cascode_l": 0.395})
+    with pytest.raises(records.RecordError, match="cascode_w = 10.005 is above the maximum 10"):
+        records.make("mirror_cascoded", "small", GOOD_CASCODE | {"cascode_w": 10.005})
+
+
+def test_pmos_simple_mirror_is_refused():
+    with pytest.raises(records.RecordError, match="PMOS variant of mirror_simple is not drawn"):
+        records.make("mirror_simple", "small", GOOD_MIRROR | {"polarity": "p"})

@@ -15,6 +15,33 @@ def copy_with(source, target, change):
 def test_built_rings_pass(layouts):
     for name, path in layouts("ring_psub_small", "ring_psub_medium", "ring_psub_large").items():
         assert ring.problems(path, name) == []
+    for name, path in layouts("ring_nwell_small", "ring_nwell_medium", "ring_nwell_large").items():
+        assert ring.problems(path, name, "nwell") == []
+
+
+def test_rings_of_the_other_kind_fail(layouts):
+    paths = layouts("ring_psub_small", "ring_nwell_small")
+    assert "Activ of the ring is not all under nSD" in ring.problems(paths["ring_psub_small"], "ring_psub_small", "nwell")
+    assert "Activ of the ring is not all under pSD" in ring.problems(paths["ring_nwell_small"], "ring_nwell_small", "psub")
+    assert ring.problems(paths["ring_psub_small"], "ring_psub_small", "nokind") == ["unknown ring kind 'nokind' (known: psub, nwell)"]
+
+
+def test_nwell_ring_without_its_well_or_under_psd_fails(layouts, tmp_path):
+    path = layouts("ring_nwell_small")["ring_nwell_small"]
+    bare = copy_with(path, tmp_path / "bare.gds", lambda layout, cell: layout.clear_layer(layout.find_layer(*kit.layer("NWell"))))
+    assert ring.problems(bare, "ring_nwell_small", "nwell") == ["Activ of the ring is not all inside NWell"]
+
+    def implant(layout, cell):
+        cell.shapes(layout.layer(*kit.layer("pSD"))).insert(cell.bbox())
+
+    covered = copy_with(path, tmp_path / "covered.gds", implant)
+    assert ring.problems(covered, "ring_nwell_small", "nwell") == ["Activ of the ring is under pSD"]
+
+
+def test_psub_ring_in_an_nwell_fails(layouts, tmp_path):
+    path = layouts("ring_psub_small")["ring_psub_small"]
+    welled = copy_with(path, tmp_path / "welled.gds", lambda layout, cell: cell.shapes(layout.layer(*kit.layer("NWell"))).insert(cell.bbox()))
+    assert ring.problems(welled, "ring_psub_small") == ["Activ of the ring is under NWell"]
 
 
 def test_one_grid_gap_fails(layouts, tmp_path):
@@ -53,5 +80,6 @@ def test_missing_empty_and_garbled_gds_fail(tmp_path):
 def test_command_line_exit_code(layouts, tmp_path, capsys):
     path = layouts("ring_psub_small")["ring_psub_small"]
     assert ring.main([str(path), "ring_psub_small"]) == 0
+    assert ring.main([str(path), "ring_psub_small", "--kind", "nwell"]) == 1
     assert ring.main([str(tmp_path / "absent.gds"), "ring_psub_small"]) == 1
     assert "ring check failed" in capsys.readouterr().out

@@ -23,6 +23,14 @@ def ring_psub(record):
     return [f".subckt {record.name} VSS", ".ends"]
 
 
+def ring_nwell(record):
+    return [f".subckt {record.name} VDD", ".ends"]
+
+
+def _mos(name, drain, gate, source, bulk, model, w, l, fingers):
+    return f"{name} {drain} {gate} {source} {bulk} {model} w={_um(w * fingers)} l={_um(l)} ng={fingers}"
+
+
 def mirror_simple(record):
     rail = "VSS" if record.polarity == "n" else "VDD"
     lines = [f".subckt {record.name} iin iout {rail}"]
@@ -32,12 +40,53 @@ def mirror_simple(record):
             continue
         count[letter] += 1
         drain = {"A": "iin", "B": "iout"}[letter]
-        lines.append(f"X{letter}{count[letter]} {drain} iin {rail} {rail} {record.model} "
-                     f"w={_um(record.w * record.fingers)} l={_um(record.l)} ng={record.fingers}")
+        lines.append(_mos(f"X{letter}{count[letter]}", drain, "iin", rail, rail, record.model, record.w, record.l, record.fingers))
     return lines + [".ends"]
 
 
-WRITERS = {records.RppdSegment: rppd_segment, records.RingPsub: ring_psub, records.MirrorSimple: mirror_simple}
+def pair(record):
+    """Both sides of a split-source pair, an instance an island, in the order of the rows."""
+    rows = record.rows if isinstance(record, records.PairCommonCentroid) else [record.order]
+    lines = [f".subckt {record.name} da db ga gb sa sb VSS"]
+    count = {"A": 0, "B": 0}
+    for letter in "".join(rows):
+        if letter == "D":
+            continue
+        count[letter] += 1
+        side = letter.lower()
+        lines.append(_mos(f"X{letter}{count[letter]}", f"d{side}", f"g{side}", f"s{side}", "VSS",
+                          record.model, record.w, record.l, record.fingers))
+    return lines + [".ends"]
+
+
+def mirror_cascoded(record):
+    """Mirror row on VDD with its gates on iin; cascode row above it, gates on vcas; na and nb join the rows."""
+    lines = [f".subckt {record.name} iin iout vcas VDD"]
+    for row, (width, length) in (("M", (record.w, record.l)), ("C", (record.cascode_w, record.cascode_l))):
+        count = {"A": 0, "B": 0}
+        for letter in record.order:
+            if letter == "D":
+                continue
+            count[letter] += 1
+            middle = f"n{letter.lower()}"
+            if row == "M":
+                drain, gate, source = middle, "iin", "VDD"
+            else:
+                drain, gate, source = {"A": "iin", "B": "iout"}[letter], "vcas", middle
+            lines.append(_mos(f"X{row}{letter}{count[letter]}", drain, gate, source, "VDD",
+                              record.model, width, length, record.fingers))
+    return lines + [".ends"]
+
+
+WRITERS = {
+    records.RppdSegment: rppd_segment,
+    records.RingPsub: ring_psub,
+    records.RingNwell: ring_nwell,
+    records.MirrorSimple: mirror_simple,
+    records.MirrorCascoded: mirror_cascoded,
+    records.PairInterdigitated: pair,
+    records.PairCommonCentroid: pair,
+}
 
 
 def subcircuit(record):

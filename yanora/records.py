@@ -66,28 +66,117 @@ class MirrorSimple:
     @property
     def order(self):
         """Island letters along the row: D dummy, A input, B output, centred where the counts allow."""
-        inputs, outputs = self.islands, self.islands * self.ratio
-        if inputs % 2 == 0 and outputs % 2 == 0:
-            half = spread(inputs // 2, outputs // 2)
-            row = half + half[::-1]
-        else:
-            row = spread(inputs, outputs)
-        return "D" + row + "D"
+        return "D" + mirror_order(self.islands, self.islands * self.ratio) + "D"
 
     def check(self):
         if self.polarity not in ("n", "p"):
             raise RecordError(f"{self.name}: polarity must be 'n' or 'p', not {self.polarity!r}")
         if self.polarity == "p":
-            raise RecordError(f"{self.name}: the PMOS mirror needs ring_nwell, which is not built yet")
-        _at_least(self, "w", kit.rule(f"{self.device}_minW"))
-        _at_least(self, "l", kit.rule(f"{self.device}_minL"))
-        _at_most(self, "w", kit.rule(f"{self.device}_maxW"))
-        _at_most(self, "l", kit.rule(f"{self.device}_maxL"))
-        _at_least(self, "fingers", 2)
-        if self.fingers % 2:
-            raise RecordError(f"{self.name}: fingers = {self.fingers} must be even, so that every island ends on a source")
+            raise RecordError(f"{self.name}: the PMOS variant of mirror_simple is not drawn; the OTA's load is mirror_cascoded")
+        _mos_size(self, self.device, "w", "l")
+        _even_fingers(self)
         _at_least(self, "islands", 1)
         _at_least(self, "ratio", 1)
+
+
+@dataclasses.dataclass(frozen=True)
+class PairInterdigitated:
+    name: str
+    w: float                # one finger, um
+    l: float
+    fingers: int            # fingers an island, even
+    islands: int            # islands of each side
+    dummies: int            # dummy islands at each end
+
+    device = "nmosHV"
+    model = "sg13_hv_nmos"
+
+    @property
+    def order(self):
+        """D dummy, A and B the two sides, in ABBA order."""
+        return "D" * self.dummies + interdigitated(self.islands) + "D" * self.dummies
+
+    def check(self):
+        _mos_size(self, self.device, "w", "l")
+        _even_fingers(self)
+        _at_least(self, "islands", 1)
+        _at_least(self, "dummies", 1)
+
+
+@dataclasses.dataclass(frozen=True)
+class PairCommonCentroid:
+    name: str
+    w: float                # one finger, um
+    l: float
+    fingers: int            # fingers an island, even
+    islands: int            # islands of each side in each of the two matched rows
+
+    device = "nmosHV"
+    model = "sg13_hv_nmos"
+
+    @property
+    def rows(self):
+        """Island letters, top row first: a dummy row, ABBA, BAAB, a dummy row, each row with a dummy column at both ends."""
+        upper = interdigitated(self.islands)
+        lower = upper.translate(str.maketrans("AB", "BA"))
+        dummies = "D" * (len(upper) + 2)
+        return [dummies, "D" + upper + "D", "D" + lower + "D", dummies]
+
+    def check(self):
+        _mos_size(self, self.device, "w", "l")
+        _even_fingers(self)
+        _at_least(self, "islands", 1)
+
+
+@dataclasses.dataclass(frozen=True)
+class MirrorCascoded:
+    name: str
+    w: float                # mirror device, one finger, um
+    l: float
+    cascode_w: float        # cascode device, one finger, um
+    cascode_l: float
+    fingers: int            # fingers an island, even, in both rows
+    islands: int            # islands of the input device in each row
+    ratio: int              # output islands for each input island
+
+    device = "pmosHV"
+    model = "sg13_hv_pmos"
+
+    @property
+    def order(self):
+        """Island letters of both rows: D dummy, A input side, B output side."""
+        return "D" + mirror_order(self.islands, self.islands * self.ratio) + "D"
+
+    def check(self):
+        _mos_size(self, self.device, "w", "l")
+        _mos_size(self, self.device, "cascode_w", "cascode_l")
+        _even_fingers(self)
+        _at_least(self, "islands", 1)
+        _at_least(self, "ratio", 1)
+
+
+@dataclasses.dataclass(frozen=True)
+class RingNwell:
+    name: str
+    width: float            # inner box, um
+    height: float
+
+    def check(self):
+        _at_least(self, "width", kit.rule("Act_a"))
+        _at_least(self, "height", kit.rule("Act_a"))
+
+
+def mirror_order(inputs, outputs):
+    """A and B letters of one mirror row, mirrored about the centre where both counts are even."""
+    if inputs % 2 == 0 and outputs % 2 == 0:
+        half = spread(inputs // 2, outputs // 2)
+        return half + half[::-1]
+    return spread(inputs, outputs)
+
+
+def interdigitated(count):
+    """count islands of A and of B: AB, ABBA, ABBAAB, ..."""
+    return "".join("AB" if index % 2 == 0 else "BA" for index in range(count))
 
 
 def spread(count_a, count_b):
@@ -101,7 +190,28 @@ def spread(count_a, count_b):
     return row
 
 
-KINDS = {"rppd_segment": RppdSegment, "ring_psub": RingPsub, "mirror_simple": MirrorSimple}
+KINDS = {
+    "rppd_segment": RppdSegment,
+    "ring_psub": RingPsub,
+    "ring_nwell": RingNwell,
+    "mirror_simple": MirrorSimple,
+    "mirror_cascoded": MirrorCascoded,
+    "pair_interdigitated": PairInterdigitated,
+    "pair_common_centroid": PairCommonCentroid,
+}
+
+
+def _mos_size(record, device, width, length):
+    _at_least(record, width, kit.rule(f"{device}_minW"))
+    _at_least(record, length, kit.rule(f"{device}_minL"))
+    _at_most(record, width, kit.rule(f"{device}_maxW"))
+    _at_most(record, length, kit.rule(f"{device}_maxL"))
+
+
+def _even_fingers(record):
+    _at_least(record, "fingers", 2)
+    if record.fingers % 2:
+        raise RecordError(f"{record.name}: fingers = {record.fingers} must be even, so that every island ends on a source")
 
 
 def _at_least(record, field, limit):

@@ -6,7 +6,17 @@ import klayout.db as kdb
 from .. import kit
 
 
-def problems(path, cell_name, implant="pSD", net="VSS"):
+RINGS = {
+    "psub": {"implant": "pSD", "net": "VSS", "well": None, "barred": "NWell"},
+    "nwell": {"implant": "nSD", "net": "VDD", "well": "NWell", "barred": "pSD"},
+}
+
+
+def problems(path, cell_name, kind="psub"):
+    """What keeps a lone tie ring of kind psub or nwell from being one closed, tied and labelled loop."""
+    if kind not in RINGS:
+        return [f"unknown ring kind {kind!r} (known: {', '.join(RINGS)})"]
+    implant, net, well, barred = (RINGS[kind][key] for key in ("implant", "net", "well", "barred"))
     layout = kdb.Layout()
     try:
         layout.read(str(path))
@@ -33,6 +43,10 @@ def problems(path, cell_name, implant="pSD", net="VSS"):
         found.append(f"Activ of the ring is not all under {implant}")
     if not (activ - metal1).is_empty():
         found.append("Activ of the ring is not all under Metal1")
+    if well and not (activ - merged(well)).is_empty():
+        found.append(f"Activ of the ring is not all inside {well}")
+    if not (activ & merged(barred)).is_empty():
+        found.append(f"Activ of the ring is under {barred}")
 
     # the net's label on the ring's Metal1
     number, datatype = kit.layer("Metal1", "text")
@@ -55,8 +69,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check that a lone tie ring is one closed piece, tied and labelled.")
     parser.add_argument("gds")
     parser.add_argument("cell")
+    parser.add_argument("--kind", default="psub", help="psub or nwell")
     args = parser.parse_args(argv)
-    found = problems(args.gds, args.cell)
+    found = problems(args.gds, args.cell, args.kind)
     for line in found:
         print(f"{args.cell}: {line}")
     print(f"{args.cell}: " + ("ring check failed" if found else "ring closed, tied and labelled"))

@@ -125,8 +125,11 @@ def contact_band():
     return snap_up(kit.rule("Cnt_a") + 2 * max(kit.rule("Cnt_c"), kit.rule("M1_c1")))
 
 
-def tie_ring(canvas, x1, y1, x2, y2, implant):
-    """A closed tie ring whose implant starts at the inner box: Activ, implant, Cont and Metal1. Returns the outer box."""
+def tie_ring(canvas, x1, y1, x2, y2, implant, well=None):
+    """A closed tie ring whose implant starts at the inner box: Activ, implant, Cont and Metal1. Returns the outer box.
+
+    A well, where given, covers the inner box and the ring.
+    """
     band = contact_band()
     enclosure = IMPLANT_ENCLOSURE[implant]()
     box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
@@ -137,6 +140,9 @@ def tie_ring(canvas, x1, y1, x2, y2, implant):
     canvas.region("Metal1", activ)
     outer = outer_activ.enlarged(enclosure, enclosure)
     canvas.region(implant, pya.Region(_dbu(canvas, outer)) - pya.Region(_dbu(canvas, box)))
+    if well:
+        margin = WELL_ENCLOSURE[well]()
+        canvas.box(well, outer_activ.left - margin, outer_activ.bottom - margin, outer_activ.right + margin, outer_activ.top + margin)
 
     # contacts, the sides clear of the corner rows
     edge = kit.rule("Cnt_c")
@@ -148,7 +154,9 @@ def tie_ring(canvas, x1, y1, x2, y2, implant):
     return outer
 
 
-IMPLANT_ENCLOSURE = {"pSD": lambda: kit.rule("pSD_c")}
+# nSD has no rule of its own in the kit's deck, so it takes pSD's enclosure.
+IMPLANT_ENCLOSURE = {"pSD": lambda: kit.rule("pSD_c"), "nSD": lambda: kit.rule("pSD_c")}
+WELL_ENCLOSURE = {"NWell": lambda: kit.rule("NW_e")}
 
 
 def _dbu(canvas, box):

@@ -1,10 +1,14 @@
 from .. import records
-from . import mirror, rings, rppd
+from . import cascode, mirror, pair, rings, rppd
 
 BUILDERS = {
     records.RingPsub: rings.ring_psub,
+    records.RingNwell: rings.ring_nwell,
     records.RppdSegment: rppd.rppd_segment,
     records.MirrorSimple: mirror.mirror_simple,
+    records.MirrorCascoded: cascode.mirror_cascoded,
+    records.PairInterdigitated: pair.pair_interdigitated,
+    records.PairCommonCentroid: pair.pair_common_centroid,
 }
 
 

@@ -8,9 +8,24 @@ def ring_psub(layout, record):
     return cell
 
 
+def ring_nwell(layout, record):
+    cell = layout.create_cell(record.name)
+    canvas = draw.Canvas(layout, cell)
+    nwell_ring(canvas, 0.0, 0.0, record.width, record.height)
+    return cell
+
+
 def psub_ring(canvas, x1, y1, x2, y2):
     """A pSD tie ring around the box, on VSS, labelled on its lower side. Returns the outer box."""
-    outer = draw.tie_ring(canvas, x1, y1, x2, y2, "pSD")
-    margin = draw.IMPLANT_ENCLOSURE["pSD"]()
-    canvas.pin("Metal1", "VSS", outer.left + margin, outer.bottom + margin, outer.right - margin, outer.bottom + margin + draw.contact_band())
+    return _labelled(canvas, draw.tie_ring(canvas, x1, y1, x2, y2, "pSD"), "pSD", "VSS")
+
+
+def nwell_ring(canvas, x1, y1, x2, y2):
+    """An nSD tie ring in an NWell that also covers the box, on VDD, labelled on its lower side. Returns the outer box."""
+    return _labelled(canvas, draw.tie_ring(canvas, x1, y1, x2, y2, "nSD", well="NWell"), "nSD", "VDD")
+
+
+def _labelled(canvas, outer, implant, net):
+    margin = draw.IMPLANT_ENCLOSURE[implant]()
+    canvas.pin("Metal1", net, outer.left + margin, outer.bottom + margin, outer.right - margin, outer.bottom + margin + draw.contact_band())
     return outer

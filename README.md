@@ -10,9 +10,13 @@ Each primitive is a function of a sizing record in `design/`. The same record dr
 |---|---|---|
 | rppd_segment | small, medium, large | a, b, VSS |
 | ring_psub | small, medium, large | VSS |
+| ring_nwell | small, medium, large | VDD |
 | mirror_simple (NMOS) | small, medium, large | iin, iout, VSS |
+| mirror_cascoded (PMOS) | small, medium, large | iin, iout, vcas, VDD |
+| pair_interdigitated (NMOS) | small, medium, large | da, db, ga, gb, sa, sb, VSS |
+| pair_common_centroid (NMOS) | small, medium, large | da, db, ga, gb, sa, sb, VSS |
 
-The filter, its OTA cells and the remaining primitives are not built yet. `signoff/pending` lists every row, cell and fault of the specification that is still open.
+The pairs have split sources, because the OTA puts its degeneration resistor between sa and sb. mirror_cascoded is a wide-swing cascode whose cascode gates take the bias on vcas, and iin is both its input and the gate of its mirror devices. The filter, its OTA cells and cap_array are not built yet. `signoff/pending` lists every row, cell and fault of the specification that is still open.
 
 ## Tools
 
