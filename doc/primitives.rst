@@ -87,7 +87,7 @@ The OTA puts its degeneration resistor between the two sources, so A and B share
 
 The common-centroid pair is drawn as an upper half, turned by 180° to give the lower half. Because an ABBA row reads the same in both directions, the turn with A and B exchanged gives the same layout back, and six Metal3 straps at the centre join the halves' tracks. In the extracted netlists of the signoff run every coupling of an A net equals that of its B twin at all three sizes. The sa to sb coupling (27.7 fF in the medium pair) lies across the degeneration resistor, and with the 31 kΩ of rppd_segment_medium its zero sits near 185 MHz, far above the filter's band.
 
-The medium common-centroid pair is the one that the ``pair`` bench measures, and it has 40 µm² of gate a side so that the offset sigma stays under the 2 mV of the pair_offset row. With 4 µm² a side the sigma was 4.9 mV on the schematic.
+The medium common-centroid pair is the one that the ``pair`` bench measures, and it has 40 µm² of gate a side so that the offset sigma stays under the 2 mV of the pair_offset row. With 4 µm² a side the sigma was 4.9 mV in ``signoff sim signoff/primitives.toml pair --schematic --samples 30``.
 
 Cascoded mirror
 ---------------

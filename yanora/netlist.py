@@ -46,10 +46,9 @@ def mirror_simple(record):
 
 def pair(record):
     """Both sides of a split-source pair, an instance an island, in the order of the rows."""
-    rows = record.rows if isinstance(record, records.PairCommonCentroid) else [record.order]
     lines = [f".subckt {record.name} da db ga gb sa sb VSS"]
     count = {"A": 0, "B": 0}
-    for letter in "".join(rows):
+    for letter in "".join(record.rows):
         if letter == "D":
             continue
         count[letter] += 1

@@ -96,6 +96,10 @@ class PairInterdigitated:
         """D dummy, A and B the two sides, in ABBA order."""
         return "D" * self.dummies + interdigitated(self.islands) + "D" * self.dummies
 
+    @property
+    def rows(self):
+        return [self.order]
+
     def check(self):
         _mos_size(self, self.device, "w", "l")
         _even_fingers(self)

@@ -58,14 +58,10 @@ def mirror_cascoded(layout, record):
         if island.letter == "D":
             islands.tie_dummy(canvas, island, pads)
             continue
-        name = MIRROR_DRAINS[island.letter]
         for strip in island.drains:
-            canvas.box("Metal1", strip.left, strip.bottom, strip.right, tracks[name].top)
-            taps[name].append(strip.center().x)
+            to_track(canvas, taps, tracks, MIRROR_DRAINS[island.letter], strip.center().x, strip.width(), strip.bottom)
         for pad in pads:
-            x = pad.center().x
-            canvas.box("Metal1", x - width / 2, pad.bottom, x + width / 2, tracks["gates"].top)
-            taps["gates"].append(x)
+            to_track(canvas, taps, tracks, "gates", pad.center().x, width, pad.bottom)
 
     # CASCODE NETS
     # A dummy's band runs out sideways to the ring, as the tracks above cover its column.
@@ -77,18 +73,12 @@ def mirror_cascoded(layout, record):
             else:
                 canvas.box("Metal1", tied.right, tied.bottom, ring_right, tied.top)
             continue
-        name = CASCODE_SOURCES[island.letter]
         for strip in island.sources:
-            canvas.box("Metal1", strip.left, tracks[name].bottom, strip.right, strip.top)
-            taps[name].append(strip.center().x)
-        name = CASCODE_DRAINS[island.letter]
+            to_track(canvas, taps, tracks, CASCODE_SOURCES[island.letter], strip.center().x, strip.width(), strip.top)
         for strip in island.drains:
-            canvas.box("Metal1", strip.left, strip.bottom, strip.right, tracks[name].top)
-            taps[name].append(strip.center().x)
+            to_track(canvas, taps, tracks, CASCODE_DRAINS[island.letter], strip.center().x, strip.width(), strip.bottom)
         for pad in pads:
-            x = pad.center().x
-            canvas.box("Metal1", x - width / 2, pad.bottom, x + width / 2, tracks["vcas"].top)
-            taps["vcas"].append(x)
+            to_track(canvas, taps, tracks, "vcas", pad.center().x, width, pad.bottom)
 
     # LINKS
     # na and nb each reach the channel twice, from the mirror below and from the cascode above.
@@ -111,6 +101,13 @@ def row_width(device, w, l, fingers, letters):
     layout = draw.new_layout()
     placed = islands.row(draw.Canvas(layout, layout.create_cell("scratch")), device, w, l, fingers, letters)
     return placed[-1].activ.right - placed[0].activ.left
+
+
+def to_track(canvas, taps, tracks, name, x, width, y):
+    """A Metal1 run at x from y to the far edge of the named track, whose Via1 tap() draws later."""
+    track = tracks[name]
+    canvas.box("Metal1", x - width / 2, min(y, track.bottom), x + width / 2, max(y, track.top))
+    taps[name].append(x)
 
 
 def tap(canvas, track, centres):
