@@ -53,6 +53,42 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``. W
      - 32/2
      - 33.5 × 25.9
      - 867
+   * - mirror_simple_small
+     - iin, iout, VSS
+     - DABD
+     - 2/1
+     - 14.9 × 4.4
+     - 65
+   * - mirror_simple_medium
+     - iin, iout, VSS
+     - DABBAD
+     - 8/4
+     - 57.5 × 5.4
+     - 308
+   * - mirror_simple_large
+     - iin, iout, VSS
+     - DBABBABD
+     - 32/4, output 64/4
+     - 146.1 × 7.4
+     - 1075
+   * - mirror_simple_pmos_small
+     - iin, iout, VDD
+     - DABD
+     - 2/2
+     - 23.7 × 4.6
+     - 109
+   * - mirror_simple_pmos_medium
+     - iin, iout, VDD
+     - DABBAD
+     - 8/4
+     - 58.3 × 5.6
+     - 325
+   * - mirror_simple_pmos_large
+     - iin, iout, VDD
+     - DBABD
+     - 8/4, output 16/4
+     - 49.0 × 7.6
+     - 371
    * - mirror_cascoded_small
      - iin, iout, vcas, VDD
      - DABD in both rows
@@ -96,6 +132,19 @@ mirror_cascoded is a wide-swing PMOS cascode. The mirror row sits on VDD with it
 
 The ``mirror`` bench biases vcas from a diode-connected ``sg13_hv_pmos`` (1 µm/2 µm) fed by the nominal 5 µA, so that vcas follows the threshold over process and temperature. In ngspice runs of the bench on the schematic every device of the mirror sat at least 0.19 V above its Vdsat at all three corners.
 
+Simple PMOS mirror
+------------------
+
+mirror_simple_pmos is the simple mirror on VDD. It is the record and the drawing of the NMOS mirror_simple with ``polarity = "p"``, and the loader refuses a record of either kind that carries the other polarity. One pSD box covers the row of ``pmosHV`` islands, and the row sits inside an n-well tie ring, which ties every bulk to VDD. The dummies are tied to VDD, so LVS drops them.
+
+We sized the three mirrors for the bias cell of an OTA with 2.5 µA a side, whose copies follow IBIAS from 0.25 to 4 times nominal.
+
+- The medium mirror (8/4 a side) carries 2.5 µA at about the gm/Id of the NMOS medium at its 10 µA, 6.3 against 5.8 per volt in an ngspice operating point of the two devices at tt, from a deck outside the project. Its 4 µm channel keeps the random copy error low and the systematic error small with the output at vdd/2.
+- The small mirror (2/2 a side) is for a branch that needs little accuracy.
+- The large mirror copies 2.5 µA into 5 µA, one whole tail. Its input device has the medium's W/L, so the two can share one gate line.
+
+We ran the copy error of the medium mirror once by hand, on the netlist from ``signoff extract signoff/primitives.toml mirror_simple_pmos_medium``. An ngspice operating point at tt (3.3 V, 27 °C), from a deck outside the project, fed 2.5 µA into iin and held iout at vdd/2. The output read 2.5051 µA, a copy error of +0.20%, with 0.945 V across the input diode. The schematic in ``cells/`` gave the same figures in the same deck. No bench or spec row holds this error, and the simple_copy row below measures the NMOS medium mirror only.
+
 Results
 -------
 
@@ -114,7 +163,7 @@ From ``signoff run signoff/primitives.toml``, on the extracted netlists.
      - 0.016
      - 0.013
      - 0.018
-   * - simple_copy (%, stretch)
+   * - simple_copy (%, stretch, NMOS mirror_simple_medium)
      - −5 to 5
      - 1.29
      - 0.88
@@ -134,4 +183,8 @@ Known weaknesses
 - In mirror_cascoded the na track lies beside the mirror gate track on iin, so na carries more wiring capacitance than nb (35.0 fF against 27.9 fF in the large size, 10.3 fF against 8.6 fF in the small, from the extracted netlists of the signoff run).
 - In the interdigitated pairs every track lies on one side of the row, so one side's tracks are always nearer the row or the ring. In the medium size the gate-to-drain couplings agree within 4%, but da to sa is 0.59 fF against 0.11 fF for db to sb. The common-centroid pairs have no such difference.
 - mirror_cascoded has no substrate tie of its own, so the n-well's capacitance to substrate goes to an untied node in its extraction. The block above must tie the substrate.
+- mirror_simple_pmos has no substrate tie of its own either, and its extraction leaves the same untied substrate node. The block above must tie the substrate.
+- The simple mirrors are one row each. The medium mirrors are about 10:1 and mirror_simple_large about 20:1, against the outline of about 3:1 that the layout conventions of the Yanora architecture ask for.
+- In both medium simple mirrors the iin and iout tracks run side by side along the whole row and couple by 13.5 fF, from the extracted netlists of the signoff run.
+- The PMOS sizes follow from what we expect the bias cell to need. The cell is not designed yet, and the sizes may change with it.
 - Magic gives the tie ring's diffusion area to one dummy finger in the extracted netlists. That dummy has every terminal on the rail, so it changes nothing.

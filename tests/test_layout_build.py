@@ -22,6 +22,7 @@ PAIR_PINS = {"da", "db", "ga", "gb", "sa", "sb", "VSS"}
 PINS = {
     "rppd_segment_small": {"a", "b", "VSS"},
     "mirror_simple_small": {"iin", "iout", "VSS"},
+    **{f"mirror_simple_pmos_{size}": {"iin", "iout", "VDD"} for size in ("small", "medium", "large")},
     **{f"pair_{kind}_{size}": PAIR_PINS for kind in ("interdigitated", "common_centroid") for size in ("small", "medium", "large")},
     **{f"mirror_cascoded_{size}": {"iin", "iout", "vcas", "VDD"} for size in ("small", "medium", "large")},
     "ring_nwell_small": {"VDD"},
@@ -46,7 +47,7 @@ def test_cell_is_written_with_its_pins(layouts, name):
 
 
 # The common-centroid pair holds its lower half turned by 180 degrees.
-@pytest.mark.parametrize("name", ["mirror_simple_small", "pair_common_centroid_small", "mirror_cascoded_medium"])
+@pytest.mark.parametrize("name", ["mirror_simple_small", "mirror_simple_pmos_large", "pair_common_centroid_small", "mirror_cascoded_medium"])
 def test_all_shapes_on_the_grid(layouts, name):
     import klayout.db as kdb
 

@@ -30,6 +30,18 @@ def test_mirror_pins_and_sizes():
         assert words[6:] == ["w=16u", "l=4u", "ng=4"]
 
 
+def test_pmos_mirror_sits_on_vdd():
+    record = records.make("mirror_simple_pmos", "large", {"polarity": "p", "w": 4.0, "l": 4.0, "fingers": 2, "islands": 1, "ratio": 2})
+    lines = cards(netlist.subcircuit(record))
+    assert lines[0] == ".subckt mirror_simple_pmos_large iin iout VDD"
+    assert lines[1:-1] == [
+        "XB1 iout iin VDD VDD sg13_hv_pmos w=8u l=4u ng=2",
+        "XA1 iin iin VDD VDD sg13_hv_pmos w=8u l=4u ng=2",
+        "XB2 iout iin VDD VDD sg13_hv_pmos w=8u l=4u ng=2",
+    ]
+    assert lines[-1] == ".ends"
+
+
 def test_rppd_segment_is_a_series_chain():
     record = records.make("rppd_segment", "medium", {"w": 0.5, "l": 10.0, "segments": 3})
     lines = cards(netlist.subcircuit(record))

@@ -12,7 +12,7 @@ GOOD_CASCODE = {"w": 1.0, "l": 0.5, "cascode_w": 1.0, "cascode_l": 0.5, "fingers
 def test_design_file_holds_every_primitive_at_three_sizes():
     found = records.load()
     for kind in records.KINDS:
-        assert [name for name in found if name.startswith(kind)] == [f"{kind}_{size}" for size in records.SIZES]
+        assert [name for name in found if name.rsplit("_", 1)[0] == kind] == [f"{kind}_{size}" for size in records.SIZES]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -133,6 +133,40 @@ def test_pair_and_cascode_limits():
         records.make("mirror_cascoded", "small", GOOD_CASCODE | {"cascode_w": 10.005})
 
 
-def test_pmos_simple_mirror_is_refused():
-    with pytest.raises(records.RecordError, match="PMOS variant of mirror_simple is not drawn"):
+def test_simple_mirror_kind_fixes_its_polarity():
+    assert records.make("mirror_simple", "small", GOOD_MIRROR).model == "sg13_hv_nmos"
+    assert records.make("mirror_simple_pmos", "small", GOOD_MIRROR | {"polarity": "p"}).model == "sg13_hv_pmos"
+    with pytest.raises(records.RecordError, match="polarity = 'p', but a mirror_simple record takes polarity = 'n'"):
         records.make("mirror_simple", "small", GOOD_MIRROR | {"polarity": "p"})
+    with pytest.raises(records.RecordError, match="polarity = 'n', but a mirror_simple_pmos record takes polarity = 'p'"):
+        records.make("mirror_simple_pmos", "small", GOOD_MIRROR)
+    with pytest.raises(records.RecordError, match="polarity = 'x'"):
+        records.make("mirror_simple_pmos", "small", GOOD_MIRROR | {"polarity": "x"})
+
+
+def test_design_file_with_a_pmos_mirror_of_polarity_n_fails(tmp_path):
+    source = tmp_path / "design.toml"
+    source.write_text("".join(f"[mirror_simple_pmos.{size}]\npolarity = '{'n' if size == 'large' else 'p'}'\n"
+                              "w = 1.0\nl = 2.0\nfingers = 2\nislands = 1\nratio = 1\n" for size in records.SIZES))
+    with pytest.raises(records.RecordError, match="mirror_simple_pmos_large: polarity = 'n'"):
+        records.load(source)
+
+
+def test_pmos_mirror_limits():
+    good = GOOD_MIRROR | {"polarity": "p"}
+    assert records.make("mirror_simple_pmos", "small", good | {"l": 0.4}).l == 0.4
+    with pytest.raises(records.RecordError, match="l = 0.395 is below the minimum 0.4"):
+        records.make("mirror_simple_pmos", "small", good | {"l": 0.395})
+    assert records.make("mirror_simple_pmos", "small", good | {"l": 10.0}).l == 10.0
+    with pytest.raises(records.RecordError, match="l = 10.005 is above the maximum 10"):
+        records.make("mirror_simple_pmos", "small", good | {"l": 10.005})
+    assert records.make("mirror_simple_pmos", "small", good | {"w": 0.3}).w == 0.3
+    with pytest.raises(records.RecordError, match="w = 0.295 is below the minimum 0.3"):
+        records.make("mirror_simple_pmos", "small", good | {"w": 0.295})
+    assert records.make("mirror_simple_pmos", "small", good | {"w": 10.0}).w == 10.0
+    with pytest.raises(records.RecordError, match="w = 10.005 is above the maximum 10"):
+        records.make("mirror_simple_pmos", "small", good | {"w": 10.005})
+    with pytest.raises(records.RecordError, match="must be even"):
+        records.make("mirror_simple_pmos", "small", good | {"fingers": 3})
+    with pytest.raises(records.RecordError, match="ratio = 0 is below the minimum 1"):
+        records.make("mirror_simple_pmos", "small", good | {"ratio": 0})

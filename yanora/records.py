@@ -71,8 +71,6 @@ class MirrorSimple:
     def check(self):
         if self.polarity not in ("n", "p"):
             raise RecordError(f"{self.name}: polarity must be 'n' or 'p', not {self.polarity!r}")
-        if self.polarity == "p":
-            raise RecordError(f"{self.name}: the PMOS variant of mirror_simple is not drawn; the OTA's load is mirror_cascoded")
         _mos_size(self, self.device, "w", "l")
         _even_fingers(self)
         _at_least(self, "islands", 1)
@@ -199,9 +197,16 @@ KINDS = {
     "ring_psub": RingPsub,
     "ring_nwell": RingNwell,
     "mirror_simple": MirrorSimple,
+    "mirror_simple_pmos": MirrorSimple,
     "mirror_cascoded": MirrorCascoded,
     "pair_interdigitated": PairInterdigitated,
     "pair_common_centroid": PairCommonCentroid,
+}
+
+# Kinds that share a record class hold these fields to one value, so that a cell's name tells its polarity.
+FIXED = {
+    "mirror_simple": {"polarity": "n"},
+    "mirror_simple_pmos": {"polarity": "p"},
 }
 
 
@@ -258,6 +263,9 @@ def make(kind, size, table):
         else:
             raise RecordError(f"{name}: {field} = {value!r} is not a {kind_of}")
         values[field] = value
+    for field, value in FIXED.get(kind, {}).items():
+        if values[field] != value:
+            raise RecordError(f"{name}: {field} = {values[field]!r}, but a {kind} record takes {field} = {value!r}")
     record = KINDS[kind](name=name, **values)
     record.check()
     return record

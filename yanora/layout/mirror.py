@@ -2,11 +2,10 @@ from .. import kit
 from . import draw, islands, rings
 
 DRAINS = {"A": "iin", "B": "iout"}
+RINGS = {"n": rings.psub_ring, "p": rings.nwell_ring}   # the PMOS ring also ties the bulk to VDD
 
 
 def mirror_simple(layout, record):
-    if record.polarity != "n":
-        raise NotImplementedError(f"{record.name}: only the NMOS mirror is drawn, in a pSD tie ring")
     cell = layout.create_cell(record.name)
     canvas = draw.Canvas(layout, cell)
     row = islands.row(canvas, record.device, record.w, record.l, record.fingers, record.order)
@@ -22,7 +21,7 @@ def mirror_simple(layout, record):
 
     # RING
     box = islands.ring_box(row, tracks["iin"] + tracks["iout"])
-    rings.psub_ring(canvas, box.left, box.bottom, box.right, box.top)
+    RINGS[record.polarity](canvas, box.left, box.bottom, box.right, box.top)
     ring_middle = box.bottom - kit.rule("pSD_c") - draw.contact_band() / 2
 
     # NETS
