@@ -127,6 +127,56 @@ From ``signoff run signoff/primitives.toml``, on the extracted netlists.
 
 The pair bench also prints the pair's Gm with the degeneration resistor rppd_segment_medium between sa and sb and 2.5 µA in each tail half. It read 22.2 µS to 22.3 µS over the 30 schematic samples of ``signoff sim signoff/primitives.toml pair --schematic --samples 30``.
 
+Structure check
+---------------
+
+The structure check, ``python3 -m yanora.checks.structure GDS CELL``, judges the dummies and rings of every MOS device in a cell from the GDS alone. It flattens the cell, takes every GatPoly over Activ as a gate, and joins diffusion, GatPoly, Cont, Metal1 to Metal5 and Via1 to Via4 into nets with KLayout's netlist extractor. A gate inside NWell is a PMOS and any other gate an NMOS. Its rules are these:
+
+- An island is one piece of Activ that holds gates. A dummy is an island whose gates and diffusions all sit on one net.
+- A row is the islands of equal Activ bottom and top, side by side along x. Activ between two islands, such as a ring, ends the row. A row with any island that is no dummy is a matched row, and it must begin and end with a dummy (``end dummy missing``).
+- Two matched rows of one polarity belong to one common-centroid array when they overlap along x, share a gate net of their islands that are no dummies, and have no Activ between them. The next row above the array's top row and the next row below its bottom row must be rows of dummies that span that row from end to end (``dummy row missing``). The two rows of mirror_cascoded have their gates on iin and vcas, so they form no array.
+- Every NMOS island must lie in the hole of a closed loop of tie Activ under pSD and outside NWell, and every PMOS island in the hole of a closed loop of tie Activ clear of pSD inside the NWell of its gates (``guard ring missing``). Tie Activ is Activ that no GatPoly overlaps. We do not ask for nSD, as Magic ignores it. A slit of one grid step opens a loop.
+
+The check prints one line for each finding with the cell and the place in µm and exits with 1. A clean cell gives one summary line and exit 0, and so does a cell with no MOS, whose line says that it holds none. A missing, empty or unreadable file, a missing cell and a cell with no shapes exit with 2.
+
+Every cell of ``make layouts`` passes when we run the check on its GDS. The rings and resistor segments hold no MOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Islands (dummies), small, medium, large
+     - Rows
+     - Arrays
+   * - mirror_simple
+     - 4 (2), 6 (2), 8 (2)
+     - 1
+     - 0
+   * - mirror_cascoded
+     - 8 (4), 12 (4), 12 (4)
+     - 2
+     - 0
+   * - pair_interdigitated
+     - 4 (2), 6 (2), 6 (2)
+     - 1
+     - 0
+   * - pair_common_centroid
+     - 24 (16) at each size
+     - 4
+     - 1
+
+The signoff faults ``guard_ring_deleted`` (the ring of pair_interdigitated taken out of the layout code) and ``dummy_row_deleted`` (both dummy rows of pair_common_centroid taken out) are both caught by this check in ``signoff run signoff/primitives.toml --only faults -v``.
+
+The check cannot see everything:
+
+- It reads shapes and nets, not sizes. A dummy of another width, length or finger count passes.
+- Islands of another height form a row of their own, so a row that mixes widths reads as several rows that each need end dummies. Islands of one height with no Activ between them read as one row, even when they belong to two circuits.
+- It reads no labels. A dummy counts as tied when all its terminals share one net, even a floating one or a rail other than its ring's.
+- A gate in NWell counts as a PMOS whether or not pSD covers its island.
+- An array is found only through shared gate nets inside the cell. Rows whose gates are joined outside the cell form no array and need no dummy rows, and two stacked rows that share a gate net for another reason, such as a bias line, need dummy rows.
+- The next row above or below is the nearest row that overlaps along x, however far away it lies and whatever else lies between.
+- A ring is judged by its tie Activ and implant alone. Its contacts, Metal1 and net are left to the ring check and to LVS. A device whose Activ merges into the ring makes the ring no tie Activ, and the check reports the ring missing.
+
 Known weaknesses
 ----------------
 
