@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # Commands that signoff starts (fault checks) say python3, so the venv goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layouts netlists signoff test check pending
+.PHONY: all venv layouts netlists signoff rules test check pending
 
 all: signoff
 
@@ -39,6 +39,10 @@ signoff: $(STAMP) layouts netlists
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/bandpass.toml
 
+# Own rule measurements, LU.b and the wide-line spaces, of every built layout.
+rules: $(STAMP) layouts
+	$(PYTHON) -m yanora.checks.rules build/gds/*.gds --out build/rules.txt
+
 test: $(STAMP) netlists
 	$(PYTHON) -m pytest -q tests
 
@@ -46,4 +50,4 @@ pending:
 	@echo "== signoff/pending"
 	@grep -v '^\s*$$' signoff/pending
 
-check: signoff test pending
+check: signoff rules test pending

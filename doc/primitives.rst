@@ -127,6 +127,116 @@ From ``signoff run signoff/primitives.toml``, on the extracted netlists.
 
 The pair bench also prints the pair's Gm with the degeneration resistor rppd_segment_medium between sa and sb and 2.5 µA in each tail half. It read 22.2 µS to 22.3 µS over the 30 schematic samples of ``signoff sim signoff/primitives.toml pair --schematic --samples 30``.
 
+Rule measurements
+-----------------
+
+We measure two kinds of rule ourselves, with ``python3 -m yanora.checks.rules GDS ...``, which takes the cell of each file's name. The ``rules`` make target runs it on every built layout after ``layouts``, writes the table to ``build/rules.txt`` and fails when a margin is negative or a cell cannot be measured, and ``make check`` depends on it. Each line reads ``CELL FIGURE = VALUE um (limit L um, margin M um) at X, Y``, or says ``none`` with the reason, and the last line gives the verdict.
+
+- LU.b is the largest distance from any point of N+ Activ outside NWell to the nearest pSD tie, with a limit of 20 µm. As in the kit deck, N+ Activ is Activ outside pSD and nSD.block, source, drain and the channel under GatPoly alike, and a tie is Activ under pSD. Both lie outside NWell and PWell.block. We grow the ties by a distance, as their union with a band along each edge and a polygonal circle at each vertex, and find by bisection to 1 nm the smallest distance at which they cover the N+ Activ. The grown ties lie inside the true ones, by at most 0.25 nm on the circle and a grid step where a corner is rounded, so the figure is never low and errs high by under 3 nm. On the test cases it read 1 nm high or less. A cell without N+ Activ reads ``none``, and one with N+ Activ and no tie reads ``inf`` and fails.
+- The wide-line spaces are the smallest spaces between a line wider than a width and any metal of its layer that faces it over a run above a length. We find the wide lines as the kit deck does, by sizing the metal in and out again by half the width, and search for spaces out to ten times the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Layer
+     - Space at least (µm)
+     - Beside lines wider than (µm)
+     - Over a run above (µm)
+   * - M1.e
+     - Metal1
+     - 0.22
+     - 0.3
+     - 1
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.24
+     - 0.39
+     - 1
+   * - M1.f to M5.f
+     - Metal1 to Metal5
+     - 0.6
+     - 10
+     - 10
+   * - TM2.bR
+     - TopMetal2
+     - 5
+     - 5
+     - 50
+
+These values are the plan's, and they equal the kit's rule values. On the wide-line test cases the kit deck (tables ``metal1``, ``metaln`` and ``topmetal2``) flagged each of the eleven rules once where the space is 5 nm under its limit and nothing in the other cases, as we do. TM2.bR is a recommended rule of the kit. Its values are in the DRC deck's own rule file but not in the PyCell technology file, and the deck checks it only with recommended rules on and never inside IND. We check it everywhere.
+
+The kit deck judges LU.b otherwise. It grows the ties by 20 µm in forty steps of 0.5 µm with octagonal corners and flags only an N+ Activ polygon that touches none of the grown ties. So it passes an island of which any part lies within reach, and off the axes its reach is up to 21.6 µm (20 µm over cos 22.5°). On the test cases, ``run_drc.py --path=CASE.gds --topcell=CASE --table=latchup --mp=1`` from the kit's DRC folder gave these verdicts, and pytest runs it again each time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Ours (µm)
+     - Kit deck
+   * - farthest corner 19.9 µm from the tie
+     - 19.901, pass
+     - clean
+   * - farthest corner 20.1 µm from the tie
+     - 20.101, fail
+     - clean
+   * - island wholly 20.1 µm away along an axis
+     - 20.400, fail
+     - LU.b
+   * - island wholly 20.1 µm away on a 3-4-5 diagonal
+     - 20.521, fail
+     - clean
+
+From ``make rules`` on the layouts of ``make layouts``, every primitive keeps its limits. No primitive has a Metal1 line wider than 0.3 µm or a Metal2 to Metal5 line wider than 0.39 µm, and none uses TopMetal2, so all eleven wide-line figures of every cell read ``none``. The LU.b figures are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - LU.b (µm)
+     - Margin (µm)
+   * - pair_interdigitated_small
+     - 2.150
+     - 17.850
+   * - pair_interdigitated_medium
+     - 2.150
+     - 17.850
+   * - pair_interdigitated_large
+     - 3.880
+     - 16.120
+   * - pair_common_centroid_small
+     - 4.400
+     - 15.600
+   * - pair_common_centroid_medium
+     - 7.400
+     - 12.600
+   * - pair_common_centroid_large
+     - 11.400
+     - 8.600
+   * - mirror_simple_small
+     - 1.700
+     - 18.300
+   * - mirror_simple_medium
+     - 2.200
+     - 17.800
+   * - mirror_simple_large
+     - 3.200
+     - 16.800
+   * - mirror_cascoded_small, medium, large
+     - none
+     - none
+   * - ring_psub_small, medium, large
+     - none
+     - none
+   * - ring_nwell_small, medium, large
+     - none
+     - none
+   * - rppd_segment_small, medium, large
+     - none
+     - none
+
+The mirror_cascoded cells, the n-well rings and the resistors have no N+ Activ outside NWell, and the p-substrate rings hold only their tie.
+
 Known weaknesses
 ----------------
 
@@ -135,3 +245,4 @@ Known weaknesses
 - In the interdigitated pairs every track lies on one side of the row, so one side's tracks are always nearer the row or the ring. In the medium size the gate-to-drain couplings agree within 4%, but da to sa is 0.59 fF against 0.11 fF for db to sb. The common-centroid pairs have no such difference.
 - mirror_cascoded has no substrate tie of its own, so the n-well's capacitance to substrate goes to an untied node in its extraction. The block above must tie the substrate.
 - Magic gives the tie ring's diffusion area to one dummy finger in the extracted netlists. That dummy has every terminal on the rail, so it changes nothing.
+- The LU.b measurement leaves out the kit deck's 1 nm strip at the edge of DigiSub. The wide-line spaces are searched only out to ten times their limit, so a farther space reads ``none``, and the place given with each figure is one of its worst spots, not all of them.
