@@ -96,6 +96,85 @@ mirror_cascoded is a wide-swing PMOS cascode. The mirror row sits on VDD with it
 
 The ``mirror`` bench biases vcas from a diode-connected ``sg13_hv_pmos`` (1 µm/2 µm) fed by the nominal 5 µA, so that vcas follows the threshold over process and temperature. In ngspice runs of the bench on the schematic every device of the mirror sat at least 0.19 V above its Vdsat at all three corners.
 
+MIM capacitor array
+-------------------
+
+cap_array holds two capacitors, A and B, built from SG13_dev ``cmim`` units (model ``cap_cmim``). Every unit sits on one Metal5 plate, which is the shared bottom plate c, and the top plates a and b are on TopMetal1. Each column of the matched rows belongs to one side, in the order ABBABAAB, with four units of each side in a row. A dummy row above and below and a dummy column at both ends close a ring of dummy units around them. Each column spans every matched row, so both sides share their centre in y, and the column order puts both centres on the middle column line in x.
+
+The top plates of a column are joined by one TopMetal1 strip. A's columns rise to the a bus above the matched rows and B's drop to the b bus below them. The column order read backwards with A and B exchanged is the same order, so the layout turned by 180° is the same layout with a and b exchanged, and each unit of A has the same wire as its twin in B. The dummies' top plates are joined on TopMetal1 in four groups, the two dummy rows and the two dummy columns, and reach c through TopVia1 on the outer side of the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pins
+     - Unit (µm)
+     - Units a side
+     - Matched rows
+     - C a side (fF)
+     - Outline (µm)
+     - Area (µm²)
+     - wiring_fF
+   * - cap_array_small
+     - a, b, c
+     - 5 × 5
+     - 8
+     - 2
+     - 306.4
+     - 69.1 × 34.5
+     - 2388
+     - 87.6
+   * - cap_array_medium
+     - a, b, c
+     - 7.5 × 7.5
+     - 12
+     - 3
+     - 1026.9
+     - 94.3 × 52.7
+     - 4969
+     - 145.6
+   * - cap_array_large
+     - a, b, c
+     - 7.5 × 7.5
+     - 24
+     - 6
+     - 2053.8
+     - 94.3 × 77.0
+     - 7261
+     - 199.6
+
+The capacitance is the kit's 1.5 fF/µm² over the MIM area and 0.04 fF/µm along its edge, as the schematic gives it at tt. Areas and wiring_fF are the figures of ``signoff run signoff/primitives.toml --only drc,lvs,pex -v``, in which all three sizes passed DRC and LVS. The large array holds 2.05 pF a side, above the 2 pF at which the filter's C6 and C7 start.
+
+signoff's lvs drops each dummy, whose plates are both on c, as a shorted device, and compares the merged area of each side (675 µm² a side in the medium array). A dummy whose top plate floats, or which lies on a, fails it. We tried both on altered copies of the medium layout, with a scratch configuration that lists only that cell. The extracted netlists keep the dummies as shorted capacitors, which carry no current.
+
+From ``signoff extract signoff/primitives.toml cap_array_small cap_array_medium cap_array_large``, the wiring couples a and b alike, and the substrate node of the extraction is the untied one that signoff ties to ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling (fF)
+     - small
+     - medium
+     - large
+   * - a to c, and b to c
+     - 24.5
+     - 37.9
+     - 50.2
+   * - a to substrate, and b to substrate
+     - 0.61
+     - 0.61
+     - 0.61
+   * - a to b
+     - 7.7
+     - 14.7
+     - 24.6
+   * - c to substrate
+     - 29.8
+     - 53.8
+     - 73.3
+
+The ``caparray`` bench drives c at 1 MHz and holds both top plates at vdd/2, so each source carries its own side's current to c alone, and it prints (CA/CB − 1) × 100. The a to b coupling carries no current there.
+
 Results
 -------
 
@@ -124,6 +203,13 @@ From ``signoff run signoff/primitives.toml``, on the extracted netlists.
      - 1.32
      - not run
      - not run
+   * - cap_match (% sigma, 30 samples, stretch)
+     - at most 0.1
+     - 0.056
+     - not run
+     - not run
+
+The cap_match figure comes from ``signoff sim signoff/primitives.toml caparray --samples 30`` at tt, on the extracted cap_array_medium, where the 30 samples of the ratio error lay between −0.130% and 0.091%. Without mismatch the ratio error is 0 on both the schematic and the extraction, where CA and CB are both 1064.8 fF (``signoff sim signoff/primitives.toml caparray --samples 0``).
 
 The pair bench also prints the pair's Gm with the degeneration resistor rppd_segment_medium between sa and sb and 2.5 µA in each tail half. It read 22.2 µS to 22.3 µS over the 30 schematic samples of ``signoff sim signoff/primitives.toml pair --schematic --samples 30``.
 
@@ -135,3 +221,8 @@ Known weaknesses
 - In the interdigitated pairs every track lies on one side of the row, so one side's tracks are always nearer the row or the ring. In the medium size the gate-to-drain couplings agree within 4%, but da to sa is 0.59 fF against 0.11 fF for db to sb. The common-centroid pairs have no such difference.
 - mirror_cascoded has no substrate tie of its own, so the n-well's capacitance to substrate goes to an untied node in its extraction. The block above must tie the substrate.
 - Magic gives the tie ring's diffusion area to one dummy finger in the extracted netlists. That dummy has every terminal on the rail, so it changes nothing.
+- The kit's mismatch library gives each cap_cmim instance its own Gaussian area factor, with a sigma of 1% over the square root of its area in µm², and nothing that depends on place. The cap_match sigma therefore follows the MIM area of each side (√2 × 1% / √675 = 0.054% for the medium array) and is the same for any arrangement. It shows nothing of what the common centroid buys against gradients.
+- In cap_array the TopMetal1 strips of unlike neighbouring columns, and each bus where it passes the ends of the other side's columns, couple a to b by 7.7, 14.7 and 24.6 fF in the small, medium and large arrays. Where A and B are C7 and C6, this couples vo to vm. We have not drawn a TopMetal1 shield on c between unlike columns. It would take about 3.3 µm more in each of the five column spaces that need one.
+- The dummy ring is made of full units, so the dummies take 24 of the 40 units of the small array, 26 of 50 in the medium and 32 of 80 in the large. The MIM of A and B covers 17%, 27% and 37% of the outlines.
+- cap_array has no substrate tie, and the c plate's capacitance to substrate (53.8 fF in the medium array) goes to the untied node of its extraction. The block above must tie the substrate.
+- The record takes a unit down to the kit's 1.145 µm, but below a side of about 2.4 µm the ``cmim`` PCell draws one Vmim and a TopMetal1 plate of 1.26 µm, narrower than TM1.a. We ran DRC only on the three sizes in ``design/primitives.toml``.

@@ -4,6 +4,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
+from yanora import kit
 
 
 def run_build(tmp_path, cells):
@@ -25,6 +26,7 @@ PINS = {
     **{f"pair_{kind}_{size}": PAIR_PINS for kind in ("interdigitated", "common_centroid") for size in ("small", "medium", "large")},
     **{f"mirror_cascoded_{size}": {"iin", "iout", "vcas", "VDD"} for size in ("small", "medium", "large")},
     "ring_nwell_small": {"VDD"},
+    **{f"cap_array_{size}": {"a", "b", "c"} for size in ("small", "medium", "large")},
 }
 
 
@@ -46,7 +48,7 @@ def test_cell_is_written_with_its_pins(layouts, name):
 
 
 # The common-centroid pair holds its lower half turned by 180 degrees.
-@pytest.mark.parametrize("name", ["mirror_simple_small", "pair_common_centroid_small", "mirror_cascoded_medium"])
+@pytest.mark.parametrize("name", ["mirror_simple_small", "pair_common_centroid_small", "mirror_cascoded_medium", "cap_array_medium"])
 def test_all_shapes_on_the_grid(layouts, name):
     import klayout.db as kdb
 
@@ -60,3 +62,44 @@ def test_all_shapes_on_the_grid(layouts, name):
             box = shapes.shape().bbox().transformed(shapes.trans())
             assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top)), (layout.get_info(index), box)
             shapes.next()
+
+
+@pytest.mark.parametrize("size", ["small", "medium", "large"])
+def test_cap_array_outline_within_three_to_one(layouts, size):
+    import klayout.db as kdb
+
+    name = f"cap_array_{size}"
+    layout = kdb.Layout()
+    layout.read(str(layouts(name)[name]))
+    box = layout.cell(name).dbbox()
+    assert max(box.width(), box.height()) <= 3 * min(box.width(), box.height()), box
+
+
+# A turn by 180 degrees about the centre gives every layer back, and a's TopMetal1 as b's.
+@pytest.mark.parametrize("size", ["small", "medium", "large"])
+def test_cap_array_reads_the_same_turned(layouts, size):
+    import klayout.db as kdb
+
+    name = f"cap_array_{size}"
+    layout = kdb.Layout()
+    layout.read(str(layouts(name)[name]))
+    cell = layout.cell(name)
+    box = cell.bbox()
+    turn = kdb.Trans(2, False, box.left + box.right, box.bottom + box.top)
+
+    def region(layer, purpose="drawing"):
+        return kdb.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layer(layer, purpose)))).merged()
+
+    for layer in ("MIM", "Vmim", "Metal5", "TopVia1", "TopMetal1"):
+        shapes = region(layer)
+        assert not shapes.is_empty(), layer
+        assert (shapes.transformed(turn) ^ shapes).is_empty(), layer
+
+    metal = region("TopMetal1")
+    nets = {}
+    for shape in cell.each_shape(layout.find_layer(*kit.layer("TopMetal1", "text"))):
+        point = kdb.Box(shape.text_pos, shape.text_pos).enlarged(1, 1)
+        nets[shape.text_string] = metal.interacting(kdb.Region(point))
+    assert set(nets) == {"a", "b"}
+    assert nets["a"].count() == nets["b"].count() == 1
+    assert (nets["a"].transformed(turn) ^ nets["b"]).is_empty()

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from yanora import netlist, records
+from yanora import kit, netlist, records
 
 
 def cards(text):
@@ -101,3 +101,29 @@ def test_cascoded_mirror_topology():
 def test_nwell_ring_has_only_its_port():
     record = records.make("ring_nwell", "small", {"width": 5.0, "height": 5.0})
     assert cards(netlist.subcircuit(record)) == [".subckt ring_nwell_small VDD", ".ends"]
+
+
+def test_cap_array_has_an_instance_a_unit():
+    record = records.make("cap_array", "medium", {"unit": 7.5, "units": 12})
+    lines = cards(netlist.subcircuit(record))
+    assert lines[0] == ".subckt cap_array_medium a b c"
+    assert lines[-1] == ".ends"
+    devices = [line.split() for line in lines[1:-1]]
+    for side in "AB":
+        names = [words[0] for words in devices if words[1] == side.lower()]
+        assert names == [f"XC{side}{index}" for index in range(1, 13)]
+    for words in devices:
+        assert words[1] in ("a", "b")
+        assert words[2:] == ["c", "cap_cmim", "w=7.5u", "l=7.5u"]
+    assert lines[1:4] == ["XCA1 a c cap_cmim w=7.5u l=7.5u", "XCB1 b c cap_cmim w=7.5u l=7.5u", "XCB2 b c cap_cmim w=7.5u l=7.5u"]
+
+
+def test_kit_cap_cmim_takes_the_top_plate_first():
+    source = kit.path(kit.MODELS) / "capacitors_mod.lib"
+    text = source.read_text()
+    match = re.search(r"^\.subckt[ \t]+cap_cmim[ \t]+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    assert match, f"no cap_cmim subcircuit in {source}"
+    assert match[1].split() == ["PLUS", "MINUS"]
+    parameters = re.findall(r"^\.param\s+(\w+)\s*=", match[2], re.M | re.I)
+    assert {"w", "l"} <= set(parameters)
+    assert re.search(r"top.*corresponds to PLUS", text, re.I)

@@ -6,6 +6,7 @@ GOOD_RPPD = {"w": 0.5, "l": 4.0, "segments": 2}
 GOOD_MIRROR = {"polarity": "n", "w": 1.0, "l": 1.0, "fingers": 2, "islands": 1, "ratio": 1}
 GOOD_PAIR = {"w": 1.0, "l": 0.5, "fingers": 2, "islands": 1, "dummies": 1}
 GOOD_CENTROID = {"w": 0.5, "l": 0.5, "fingers": 2, "islands": 2}
+GOOD_CAP = {"unit": 7.5, "units": 12}
 GOOD_CASCODE = {"w": 1.0, "l": 0.5, "cascode_w": 1.0, "cascode_l": 0.5, "fingers": 2, "islands": 1, "ratio": 1}
 
 
@@ -136,3 +137,88 @@ def test_pair_and_cascode_limits():
 def test_pmos_simple_mirror_is_refused():
     with pytest.raises(records.RecordError, match="PMOS variant of mirror_simple is not drawn"):
         records.make("mirror_simple", "small", GOOD_MIRROR | {"polarity": "p"})
+
+
+def test_cap_array_rows():
+    record = records.make("cap_array", "small", GOOD_CAP | {"units": 8})
+    assert record.rows == ["DDDDDDDDDD", "DABBABAABD", "DABBABAABD", "DDDDDDDDDD"]
+
+
+def places(rows, letter):
+    return [(column, line) for line, row in enumerate(rows) for column, found in enumerate(row) if found == letter]
+
+
+@pytest.mark.parametrize("units", [4, 8, 12, 24, 40])
+def test_cap_array_sides_share_their_centre(units):
+    rows = records.make("cap_array", "small", GOOD_CAP | {"units": units}).rows
+    for letter in "AB":
+        found = places(rows, letter)
+        assert len(found) == units
+        assert sum(column for column, _ in found) / units == (len(rows[0]) - 1) / 2
+        assert sum(line for _, line in found) / units == (len(rows) - 1) / 2
+
+
+def test_cap_arrays_of_the_design_share_their_centre():
+    arrays = [record for record in records.load().values() if isinstance(record, records.CapArray)]
+    assert [record.name for record in arrays] == [f"cap_array_{size}" for size in records.SIZES]
+    for record in arrays:
+        rows = record.rows
+        centres = [(sum(column for column, _ in places(rows, letter)), sum(line for _, line in places(rows, letter)))
+                   for letter in "AB"]
+        assert centres[0] == centres[1]
+        assert places(rows, "A") and len(places(rows, "A")) == len(places(rows, "B")) == record.units
+
+
+# The layout draws A's wiring as B's turned by 180 degrees, which needs the rows to do the same.
+@pytest.mark.parametrize("units", [4, 12, 24])
+def test_cap_array_turned_with_sides_exchanged_reads_the_same(units):
+    rows = records.make("cap_array", "small", GOOD_CAP | {"units": units}).rows
+    assert [row[::-1].translate(str.maketrans("AB", "BA")) for row in rows[::-1]] == rows
+
+
+def test_cap_unit_capacitance_from_the_kit():
+    assert records.unit_capacitance(7.5) == pytest.approx(1.5 * 7.5 ** 2 + 0.04 * 30)
+    assert records.unit_capacitance(5.0) == pytest.approx(38.3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"units": None}, "missing units"),
+    ({"unit": "wide"}, "is not a float"),
+    ({"units": 12.0}, "is not a int"),
+    ({"unit": 7.502}, "not on the 0.005 um grid"),
+    ({"units": 6}, "units = 6 must be a multiple of 4"),
+    ({"units": 0}, "units = 0 is below the minimum 4"),
+])
+def test_garbled_cap_array_fails(change, message):
+    table = {key: value for key, value in (GOOD_CAP | change).items() if value is not None}
+    with pytest.raises(records.RecordError, match=message):
+        records.make("cap_array", "small", table)
+
+
+def test_cap_array_limits():
+    # side: cmim_minLW and cmim_maxLW
+    with pytest.raises(records.RecordError, match="unit = 1.135 is below the minimum 1.14"):
+        records.make("cap_array", "small", GOOD_CAP | {"unit": 1.135})
+    with pytest.raises(records.RecordError, match="unit = 1000.005 is above the maximum 1000"):
+        records.make("cap_array", "small", GOOD_CAP | {"unit": 1000.005})
+
+    # area: MIM.f and MIM.g; a side of 1.14 passes the side rule and a side of 1000 fails on area
+    with pytest.raises(records.RecordError, match="a unit of 1.2996 um2 is below the minimum MIM area 1.3 um2"):
+        records.make("cap_array", "small", GOOD_CAP | {"unit": 1.14})
+    assert records.make("cap_array", "small", GOOD_CAP | {"unit": 1.145}).unit == 1.145
+    with pytest.raises(records.RecordError, match="above the maximum MIM area 5625"):
+        records.make("cap_array", "small", GOOD_CAP | {"unit": 1000.0})
+    with pytest.raises(records.RecordError, match="a unit of 5625.750025 um2 is above the maximum MIM area 5625"):
+        records.make("cap_array", "small", GOOD_CAP | {"unit": 75.005})
+
+    # capacitance: cmim_maxC, which binds before MIM.g, so a side of 75 passes the area rule and fails here
+    assert records.make("cap_array", "small", GOOD_CAP | {"unit": 72.975}).unit_ff == pytest.approx(7999.7, abs=0.05)
+    with pytest.raises(records.RecordError, match="a unit of 8000.8 fF is above the cmim maximum 8000 fF"):
+        records.make("cap_array", "small", GOOD_CAP | {"unit": 72.98})
+    with pytest.raises(records.RecordError, match="a unit of 8449.5 fF is above the cmim maximum 8000 fF"):
+        records.make("cap_array", "small", GOOD_CAP | {"unit": 75.0})
+
+    # units
+    assert records.make("cap_array", "small", GOOD_CAP | {"units": 4}).units == 4
+    with pytest.raises(records.RecordError, match="units = 3 is below the minimum 4"):
+        records.make("cap_array", "small", GOOD_CAP | {"units": 3})

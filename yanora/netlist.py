@@ -77,6 +77,18 @@ def mirror_cascoded(record):
     return lines + [".ends"]
 
 
+def cap_array(record):
+    """One cap_cmim a unit, top plate first, in the order of the rows. The dummies, both plates on c in the layout, are left out, as LVS drops them."""
+    lines = [f".subckt {record.name} a b c"]
+    count = {"A": 0, "B": 0}
+    for letter in "".join(record.rows):
+        if letter == "D":
+            continue
+        count[letter] += 1
+        lines.append(f"XC{letter}{count[letter]} {letter.lower()} c {record.model} w={_um(record.unit)} l={_um(record.unit)}")
+    return lines + [".ends"]
+
+
 WRITERS = {
     records.RppdSegment: rppd_segment,
     records.RingPsub: ring_psub,
@@ -85,6 +97,7 @@ WRITERS = {
     records.MirrorCascoded: mirror_cascoded,
     records.PairInterdigitated: pair,
     records.PairCommonCentroid: pair,
+    records.CapArray: cap_array,
 }
 
 

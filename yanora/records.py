@@ -170,6 +170,56 @@ class RingNwell:
         _at_least(self, "height", kit.rule("Act_a"))
 
 
+@dataclasses.dataclass(frozen=True)
+class CapArray:
+    name: str
+    unit: float             # side of one square MIM unit, um
+    units: int              # units of each of A and B, four in each matched row
+
+    device = "cmim"
+    model = "cap_cmim"
+    columns = "ABBABAAB"    # one side a column; reversed, with A and B exchanged, it reads the same
+
+    @property
+    def rows(self):
+        """Unit letters, top row first: a dummy row, units / 4 matched rows, a dummy row, each row with a dummy at both ends."""
+        matched = "D" + self.columns + "D"
+        dummies = "D" * len(matched)
+        return [dummies] + [matched] * (self.units // 4) + [dummies]
+
+    @property
+    def unit_ff(self):
+        """Capacitance of one unit, fF, from the kit's area and edge figures."""
+        return unit_capacitance(self.unit)
+
+    def check(self):
+        _at_least(self, "unit", kit.rule("cmim_minLW"))
+        _at_most(self, "unit", kit.rule("cmim_maxLW"))
+        area = round(self.unit ** 2, 6)
+        if area < kit.rule("Mim_f") - 1e-9:
+            raise RecordError(f"{self.name}: a unit of {area} um2 is below the minimum MIM area {kit.rule('Mim_f')} um2")
+        if area > kit.rule("Mim_g") + 1e-9:
+            raise RecordError(f"{self.name}: a unit of {area} um2 is above the maximum MIM area {kit.rule('Mim_g')} um2")
+        limit = _si(kit.rule("cmim_maxC")) * 1e15
+        if self.unit_ff > limit + 1e-9:
+            raise RecordError(f"{self.name}: a unit of {self.unit_ff:.1f} fF is above the cmim maximum {limit:g} fF")
+        _at_least(self, "units", 4)
+        if self.units % 4:
+            raise RecordError(f"{self.name}: units = {self.units} must be a multiple of 4, the units of one side in a matched row")
+
+
+def unit_capacitance(side):
+    """One square cmim unit of side um, in fF: the kit's area figure over the area and its edge figure along the edge."""
+    area = _si(kit.rule("cmim_caspec")) * 1e15 / 1e12      # fF/um2
+    edge = _si(kit.rule("cmim_cpspec")) * 1e15 / 1e6       # fF/um
+    return area * side ** 2 + edge * 4 * side
+
+
+def _si(value):
+    """A figure of kit.rule in its SI unit. kit.rule gives every prefixed figure in micro units, as it gives lengths in um, so '8p' reads 8e-06."""
+    return value * 1e-6
+
+
 def mirror_order(inputs, outputs):
     """A and B letters of one mirror row, mirrored about the centre where both counts are even."""
     if inputs % 2 == 0 and outputs % 2 == 0:
@@ -202,6 +252,7 @@ KINDS = {
     "mirror_cascoded": MirrorCascoded,
     "pair_interdigitated": PairInterdigitated,
     "pair_common_centroid": PairCommonCentroid,
+    "cap_array": CapArray,
 }
 
 

@@ -1,5 +1,5 @@
 from .. import records
-from . import cascode, mirror, pair, rings, rppd
+from . import caparray, cascode, mirror, pair, rings, rppd
 
 BUILDERS = {
     records.RingPsub: rings.ring_psub,
@@ -9,6 +9,7 @@ BUILDERS = {
     records.MirrorCascoded: cascode.mirror_cascoded,
     records.PairInterdigitated: pair.pair_interdigitated,
     records.PairCommonCentroid: pair.pair_common_centroid,
+    records.CapArray: caparray.cap_array,
 }
 
 
