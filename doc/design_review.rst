@@ -19,7 +19,7 @@ First review
      - An ABBA row with shared diffusion joins the two sources of a pair, so the OTA's degeneration between them is shorted or LVS fails. An end dummy beside a drain is a real device to LVS.
      - high
      - Every device letter is its own island of an even finger count (source, drain, source), and a dummy is an island whose gate and both diffusions sit on one rail. The pairs have split sources (pins sa and sb). mirror_simple, mirror_cascoded, pair_interdigitated and pair_common_centroid are all drawn this way.
-     - LVS in ``signoff run signoff/primitives.toml`` of pair_interdigitated and pair_common_centroid at three sizes, with sa and sb as separate ports, and of mirror_simple and mirror_cascoded at three sizes. pair_interdigitated_small is one island a letter between two end dummies (DABD), and its LVS matches two devices with both dummies dropped. ``tests/test_split_sources.py`` reads its extracted devices (four dummy fingers with every terminal on VSS, and no device from sa to sb) and its lvs item in the last signoff report, and ``tests/test_netlist.py`` holds the pair netlists to separate source nets.
+     - LVS in ``signoff run signoff/primitives.toml`` of pair_interdigitated and pair_common_centroid at three sizes, with sa and sb as separate ports, and of mirror_simple and mirror_cascoded at three sizes. pair_interdigitated_small is one island a letter between two end dummies (DABD), and its LVS matches two devices with both dummies dropped. ``tests/test_split_sources.py`` reads its extracted devices (four dummy fingers with every terminal on VSS, and no device from sa to sb) and its lvs item in the last signoff report, and ``tests/test_netlist.py`` holds the pair netlists to separate source nets. The own structure check reads every primitive's GDS in ``tests/test_structure_check.py`` and fails a matched row whose end island is not a dummy tied to one net, a common-centroid array without its dummy rows, and a MOS outside a closed ring of its substrate type. The signoff faults guard_ring_deleted and dummy_row_deleted plant the last two in a copy.
    * - R2
      - The tuning range was computed the wrong way round, and an untrimmed slow corner at 0.82 MHz needs about twice the bias current, which breaks the trimmed supply row at 100 µA nominal.
      - high

@@ -121,7 +121,7 @@ Split-source pairs
 
 The OTA puts its degeneration resistor between the two sources, so A and B share no diffusion and have separate source pins. Gate and drain tracks (da, ga, gb, db) run on Metal2 above each matched row and the source tracks (sa, sb) below it. Every gate and drain wire runs up to the outermost track and every source wire down to the outermost one, with a via only on its own track, so A and B cross the same tracks.
 
-The common-centroid pair is drawn as an upper half, turned by 180° to give the lower half. Because an ABBA row reads the same in both directions, the turn with A and B exchanged gives the same layout back, and six Metal3 straps at the centre join the halves' tracks. In the extracted netlists of the signoff run every coupling of an A net equals that of its B twin at all three sizes. The sa to sb coupling (27.7 fF in the medium pair) lies across the degeneration resistor, and with the 31 kΩ of rppd_segment_medium its zero sits near 185 MHz, far above the filter's band.
+The common-centroid pair is drawn as an upper half, turned by 180° to give the lower half. Because an ABBA row reads the same in both directions, the turn with A and B exchanged gives the same layout back, and six Metal3 straps at the centre join the halves' tracks. In the extracted netlists of the signoff run every coupling of an A net equals that of its B twin at all three sizes. The sa to sb coupling (27.7 fF in the medium pair) lies across the degeneration resistor, and with the 62.6 kΩ of rppd_segment_medium (an ngspice operating point of its schematic at tt) its zero sits near 92 MHz, far above the filter's band.
 
 The medium common-centroid pair is the one that the ``pair`` bench measures, and it has 40 µm² of gate a side so that the offset sigma stays under the 2 mV of the pair_offset row. With 4 µm² a side the sigma was 4.9 mV in ``signoff sim signoff/primitives.toml pair --schematic --samples 30``.
 
@@ -144,6 +144,13 @@ We sized the three mirrors for the bias cell of an OTA with 2.5 µA a side, whos
 - The large mirror copies 2.5 µA into 5 µA, one whole tail. Its input device has the medium's W/L, so the two can share one gate line.
 
 We ran the copy error of the medium mirror once by hand, on the netlist from ``signoff extract signoff/primitives.toml mirror_simple_pmos_medium``. An ngspice operating point at tt (3.3 V, 27 °C), from a deck outside the project, fed 2.5 µA into iin and held iout at vdd/2. The output read 2.5051 µA, a copy error of +0.20%, with 0.945 V across the input diode. The schematic in ``cells/`` gave the same figures in the same deck. No bench or spec row holds this error, and the simple_copy row below measures the NMOS medium mirror only.
+
+Resistor segment
+----------------
+
+rppd_segment is a row of ``rppd`` stripes joined in series by Metal1 at alternate ends, with a dummy stripe on each side, inside a p-substrate tie ring. The ``resistor`` bench puts two rppd_segment_medium cells between vdd/2 and ground, each returning through its own 0 V source, and prints the ratio error of the first resistance over the second in percent.
+
+The medium segment has twelve stripes of 0.5 µm by 10 µm, 62.6 kΩ at tt. With six stripes the sigma of the ratio error was 0.55% in ``signoff sim signoff/primitives.toml resistor --schematic --samples 30``, over the 0.5% of the resistor_match row, and with twelve it is 0.35% on the schematic and 0.348% on the extraction. The sigma falls roughly as one over the square root of the total stripe area, as the kit's mismatch model gives it. The pair bench's degeneration doubled with it, which took the pair's Gm from 22.2 µS to 15.5 µS.
 
 MIM capacitor array
 -------------------
@@ -257,10 +264,15 @@ From ``signoff run signoff/primitives.toml``, on the extracted netlists.
      - 0.056
      - not run
      - not run
+   * - resistor_match (% sigma, 30 samples, stretch)
+     - at most 0.5
+     - 0.348
+     - not run
+     - not run
 
 The cap_match figure comes from ``signoff sim signoff/primitives.toml caparray --samples 30`` at tt, on the extracted cap_array_medium, where the 30 samples of the ratio error lay between −0.130% and 0.091%. Without mismatch the ratio error is 0 on both the schematic and the extraction, where CA and CB are both 1064.8 fF (``signoff sim signoff/primitives.toml caparray --samples 0``).
 
-The pair bench also prints the pair's Gm with the degeneration resistor rppd_segment_medium between sa and sb and 2.5 µA in each tail half. It read 22.2 µS to 22.3 µS over the 30 schematic samples of ``signoff sim signoff/primitives.toml pair --schematic --samples 30``.
+The pair bench also prints the pair's Gm with the degeneration resistor rppd_segment_medium between sa and sb and 2.5 µA in each tail half. It read 15.5 µS to 15.6 µS over the 30 schematic samples of ``signoff sim signoff/primitives.toml pair --schematic --samples 30``, with the twelve-stripe medium segment.
 
 Structure check
 ---------------
@@ -372,7 +384,7 @@ The kit deck judges LU.b otherwise. It grows the ties by 20 µm in forty steps o
      - 20.521, fail
      - clean
 
-From ``make rules`` on the layouts of ``make layouts``, every primitive keeps its limits. No primitive has a Metal1 line wider than 0.3 µm or a Metal2 to Metal5 line wider than 0.39 µm, and none uses TopMetal2, so all eleven wide-line figures of every cell read ``none``. The LU.b figures are these.
+From ``make check`` on the layouts of ``make layouts`` (27 cells, 324 figures), every primitive keeps its limits. No MOS primitive or resistor has a Metal1 line wider than 0.3 µm or a Metal2 to Metal5 line wider than 0.39 µm, and none uses TopMetal2. The Metal5 bottom plate of each cap_array is wider than 10 µm, but it is one plate with no other Metal5 within 6 µm, so its M5.e and M5.f figures read ``none`` too. The LU.b figures are these.
 
 .. list-table::
    :header-rows: 1
@@ -410,6 +422,12 @@ From ``make rules`` on the layouts of ``make layouts``, every primitive keeps it
    * - mirror_cascoded_small, medium, large
      - none
      - none
+   * - mirror_simple_pmos_small, medium, large
+     - none
+     - none
+   * - cap_array_small, medium, large
+     - none
+     - none
    * - ring_psub_small, medium, large
      - none
      - none
@@ -420,7 +438,7 @@ From ``make rules`` on the layouts of ``make layouts``, every primitive keeps it
      - none
      - none
 
-The mirror_cascoded cells, the n-well rings and the resistors have no N+ Activ outside NWell, and the p-substrate rings hold only their tie.
+The PMOS mirrors, the n-well rings, the MIM arrays and the resistors have no N+ Activ outside NWell, and the p-substrate rings hold only their tie.
 
 Known weaknesses
 ----------------
@@ -435,7 +453,6 @@ Known weaknesses
 - The PMOS sizes follow from what we expect the bias cell to need. The cell is not designed yet, and the sizes may change with it.
 - Magic gives the tie ring's diffusion area to one dummy finger in the extracted netlists. That dummy has every terminal on the rail, so it changes nothing.
 - The LU.b measurement leaves out the kit deck's 1 nm strip at the edge of DigiSub. The wide-line spaces are searched only out to ten times their limit, so a farther space reads ``none``, and the place given with each figure is one of its worst spots, not all of them.
-
 - The kit's mismatch library gives each cap_cmim instance its own Gaussian area factor, with a sigma of 1% over the square root of its area in µm², and nothing that depends on place. The cap_match sigma therefore follows the MIM area of each side (√2 × 1% / √675 = 0.054% for the medium array) and is the same for any arrangement. It shows nothing of what the common centroid buys against gradients.
 - In cap_array the TopMetal1 strips of unlike neighbouring columns, and each bus where it passes the ends of the other side's columns, couple a to b by 7.7, 14.7 and 24.6 fF in the small, medium and large arrays. Where A and B are C7 and C6, this couples vo to vm. We have not drawn a TopMetal1 shield on c between unlike columns. It would take about 3.3 µm more in each of the five column spaces that need one.
 - The dummy ring is made of full units, so the dummies take 24 of the 40 units of the small array, 26 of 50 in the medium and 32 of 80 in the large. The MIM of A and B covers 17%, 27% and 37% of the outlines.

@@ -12,11 +12,21 @@ Each primitive is a function of a sizing record in `design/`. The same record dr
 | ring_psub | small, medium, large | VSS |
 | ring_nwell | small, medium, large | VDD |
 | mirror_simple (NMOS) | small, medium, large | iin, iout, VSS |
+| mirror_simple_pmos | small, medium, large | iin, iout, VDD |
 | mirror_cascoded (PMOS) | small, medium, large | iin, iout, vcas, VDD |
 | pair_interdigitated (NMOS) | small, medium, large | da, db, ga, gb, sa, sb, VSS |
 | pair_common_centroid (NMOS) | small, medium, large | da, db, ga, gb, sa, sb, VSS |
+| cap_array (MIM, A and B) | small, medium, large | a, b, c |
 
-The pairs have split sources, because the OTA puts its degeneration resistor between sa and sb. mirror_cascoded is a wide-swing cascode whose cascode gates take the bias on vcas, and iin is both its input and the gate of its mirror devices. The filter, its OTA cells and cap_array are not built yet. `signoff/pending` lists every row, cell and fault of the specification that is still open.
+The pairs have split sources, because the OTA puts its degeneration resistor between sa and sb. mirror_cascoded is a wide-swing cascode whose cascode gates take the bias on vcas, and iin is both its input and the gate of its mirror devices. cap_array holds two matched MIM capacitors whose top plates are a and b and whose shared bottom plate is c. The filter and its OTA cells are not built yet. `signoff/pending` lists every row, cell and fault of the specification that is still open.
+
+Three own checks stand beside signoff, each run as `python3 -m yanora.checks.NAME`:
+
+| Check | Judges | Run by |
+|---|---|---|
+| structure | end dummies, dummy rows of common-centroid arrays, and a closed ring of its substrate type around every MOS | pytest on every primitive, and the signoff faults guard_ring_deleted and dummy_row_deleted |
+| rules | LU.b (N+ Activ to a pSD tie, at most 20 µm) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2 | `make rules`, a step of `make check`, on every built layout |
+| ring | a lone tie ring is one closed, tied and labelled loop | pytest on every ring |
 
 ## Tools
 
@@ -35,7 +45,7 @@ The pairs have split sources, because the OTA puts its degeneration resistor bet
 ## Commands
 
     make          # sets up .venv on first use, builds every layout and netlist, and runs both signoff configurations
-    make check    # the test command: make, then pytest, then prints signoff/pending
+    make check    # the test command: make, then the own rule measurements and pytest, then prints signoff/pending
 
 These two commands are all that a new user runs. On first use `make` creates `.venv` with `python3 -m venv` and installs the project into it with `pip install -e ".[test]"`, which fetches the Python packages from PyPI. It installs again whenever `pyproject.toml` is newer than `.venv/installed.stamp`. Every Python step then runs in `.venv`, while the layouts are drawn by KLayout's own Python.
 
