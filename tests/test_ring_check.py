@@ -72,9 +72,9 @@ def test_missing_empty_and_garbled_gds_fail(tmp_path):
     empty.write_bytes(b"")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58not a layout at all")
-    for path in (tmp_path / "absent.gds", empty, garbled):
+    for path, says in ((tmp_path / "absent.gds", "no such file"), (empty, "the file is empty"), (garbled, "cannot be read as GDS")):
         found = ring.problems(path, "ring_psub_small")
-        assert found and ("cannot be read" in found[0] or "has no cell" in found[0]), found
+        assert len(found) == 1 and says in found[0], found
 
 
 def test_command_line_exit_code(layouts, tmp_path, capsys):

@@ -4,6 +4,7 @@ import sys
 import klayout.db as kdb
 
 from .. import kit
+from . import gds
 
 
 RINGS = {
@@ -17,14 +18,10 @@ def problems(path, cell_name, kind="psub"):
     if kind not in RINGS:
         return [f"unknown ring kind {kind!r} (known: {', '.join(RINGS)})"]
     implant, net, well, barred = (RINGS[kind][key] for key in ("implant", "net", "well", "barred"))
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
+        layout, cell = gds.open_cell(path, cell_name)
     except RuntimeError as error:
-        return [f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})"]
-    cell = layout.cell(cell_name)
-    if cell is None:
-        return [f"{path}: has no cell {cell_name}"]
+        return [str(error)]
 
     def merged(name, purpose="drawing"):
         number, datatype = kit.layer(name, purpose)

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import kit
+from . import gds
 
 
 LATCHUP = ("LU.b", 20.0)        # largest distance from N+ Activ to a pSD tie, um
@@ -67,22 +68,7 @@ class Figure:
 
 
 def read(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise RulesError(f"{path}: no such file")
-    if path.stat().st_size == 0:
-        raise RulesError(f"{path}: file is empty")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RulesError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RulesError(f"{path}: has no cell {cell_name}")
-    if cell.bbox().empty():
-        raise RulesError(f"{path}: cell {cell_name} has no shapes")
-    return layout, cell
+    return gds.open_cell(path, cell_name, RulesError)
 
 
 def merged(layout, cell, name, purpose="drawing"):
@@ -187,10 +173,10 @@ def main(argv=None):
         parser.error("--cell takes one GDS only")
 
     lines, failed, broken, count = [], [], [], 0
-    for gds in args.gds:
-        cell_name = args.cell or Path(gds).stem
+    for path in args.gds:
+        cell_name = args.cell or Path(path).stem
         try:
-            figures = measure(gds, cell_name)
+            figures = measure(path, cell_name)
         except RulesError as error:
             lines.append(f"{cell_name} error: {error}")
             broken.append(cell_name)

@@ -1,11 +1,11 @@
 import argparse
 import dataclasses
 import sys
-from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import kit
+from . import gds
 
 # Conductors from diffusion up, and the pairs that touch
 CONDUCTORS = ("Diffusion", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
@@ -161,22 +161,8 @@ def inspect(path, cell_name):
 
 def _read(path, cell_name):
     """A flat copy of the cell, so that every net lies in the one circuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise StructureError(f"{path}: no such file")
-    if path.stat().st_size == 0:
-        raise StructureError(f"{path}: the file is empty")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise StructureError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise StructureError(f"{path}: has no cell {cell_name}")
+    layout, cell = gds.open_cell(path, cell_name, StructureError)
     cell.flatten(True)
-    if cell.bbox().empty():
-        raise StructureError(f"{path}: the cell {cell_name} holds no shapes")
     return layout, cell
 
 
