@@ -277,16 +277,17 @@ The pair bench also prints the pair's Gm with the degeneration resistor rppd_seg
 Structure check
 ---------------
 
-The structure check, ``python3 -m yanora.checks.structure GDS CELL``, judges the dummies and rings of every MOS device in a cell from the GDS alone. It flattens the cell, takes every GatPoly over Activ as a gate, and joins diffusion, GatPoly, Cont, Metal1 to Metal5 and Via1 to Via4 into nets with KLayout's netlist extractor. A gate inside NWell is a PMOS and any other gate an NMOS. Its rules are these:
+The structure check, ``python3 -m yanora.checks.structure GDS CELL``, judges the dummies and rings of every MOS device, and the dummies of every MIM array, in a cell from the GDS alone. It flattens the cell, takes every GatPoly over Activ as a gate and every MIM shape as a capacitor unit, and joins diffusion, GatPoly, Cont, Metal1 to Metal5, Via1 to Via4, TopVia1, TopMetal1, Vmim and MIM into nets with KLayout's netlist extractor. A gate inside NWell is a PMOS and any other gate an NMOS. Its rules are these:
 
 - An island is one piece of Activ that holds gates. A dummy is an island whose gates and diffusions all sit on one net.
 - A row is the islands of equal Activ bottom and top, side by side along x. Activ between two islands, such as a ring, ends the row. A row with any island that is no dummy is a matched row, and it must begin and end with a dummy (``end dummy missing``).
 - Two matched rows of one polarity belong to one common-centroid array when they overlap along x, share a gate net of their islands that are no dummies, and have no Activ between them. The next row above the array's top row and the next row below its bottom row must be rows of dummies that span that row from end to end (``dummy row missing``). The two rows of mirror_cascoded have their gates on iin and vcas, so they form no array.
+- A MIM unit is judged as an island whose top plate (MIM, through Vmim to TopMetal1) stands for its gates and whose bottom plate on Metal5 for its diffusions, so a dummy unit has both plates on one net. MIM units form rows and arrays of their own by the two rules above, with MIM in place of Activ between them, and they need no ring. A cap_array without a dummy row, or a matched row without its end dummy units, fails like a pair.
 - Every NMOS island must lie in the hole of a closed loop of tie Activ under pSD and outside NWell, and every PMOS island in the hole of a closed loop of tie Activ clear of pSD inside the NWell of its gates (``guard ring missing``). Tie Activ is Activ that no GatPoly overlaps. We do not ask for nSD, as Magic ignores it. A slit of one grid step opens a loop.
 
-The check prints one line for each finding with the cell and the place in µm and exits with 1. A clean cell gives one summary line and exit 0, and so does a cell with no MOS, whose line says that it holds none. A missing, empty or unreadable file, a missing cell and a cell with no shapes exit with 2.
+The check prints one line for each finding with the cell and the place in µm and exits with 1. A clean cell gives one summary line and exit 0, and so does a cell with no MOS and no MIM, whose line says that it holds neither. A missing, empty or unreadable file, a missing cell and a cell with no shapes exit with 2.
 
-Every cell of ``make layouts`` passes when we run the check on its GDS. The rings and resistor segments hold no MOS.
+Every cell of ``make layouts`` passes when we run the check on its GDS (``tests/test_structure_check.py`` runs it on every record). The rings and resistor segments hold no MOS and no MIM.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +311,14 @@ Every cell of ``make layouts`` passes when we run the check on its GDS. The ring
    * - pair_common_centroid
      - 24 (16) at each size
      - 4
+     - 1
+   * - mirror_simple_pmos
+     - 4 (2), 6 (2), 5 (2)
+     - 1
+     - 0
+   * - cap_array (MIM units)
+     - 40 (24), 50 (26), 80 (32)
+     - 4, 5, 8
      - 1
 
 The signoff faults ``guard_ring_deleted`` (the ring of pair_interdigitated taken out of the layout code) and ``dummy_row_deleted`` (both dummy rows of pair_common_centroid taken out) are both caught by this check in ``signoff run signoff/primitives.toml --only faults -v``.

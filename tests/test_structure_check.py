@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
-from yanora import kit
+from yanora import kit, records
 from yanora.checks import structure
 
 CASES = ROOT / "tests/cases/structure"
@@ -66,6 +66,43 @@ def test_built_rows_and_arrays(built):
             assert {island.polarity for island in found.islands} == {"p"}
         elif name.startswith(("pair_interdigitated", "mirror_simple")):
             assert (len(found.rows), len(found.arrays)) == (1, 0), name
+        elif name.startswith("cap_array"):
+            units = records.load()[name].units
+            assert (len(found.rows), len(found.arrays), len(found.arrays[0])) == (units // 4 + 2, 1, units // 4), name
+            assert {island.polarity for island in found.islands} == {"mim"}
+            assert sum(not island.dummy for island in found.islands) == 2 * units, name
+
+
+# MIM ARRAYS
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_built_cap_array_without_a_dummy_row_fails(built, tmp_path, side):
+    name = "cap_array_small"
+    rows = structure.inspect(built[name], name).rows
+    row = rows[-1] if side == "top" else rows[0]
+    assert not row.matched
+    path = copy_with(built[name], tmp_path / "cut.gds", cut("MIM", kdb.Region(row.box.enlarged(10, 10))))
+    assert [line.split(",")[0] for line in findings(path, name)] == [
+        f"dummy row missing {'above' if side == 'top' else 'below'} the {side} row of the common-centroid array"]
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_built_cap_array_without_an_end_dummy_fails(built, tmp_path, end):
+    name = "cap_array_small"
+    matched = [row for row in structure.inspect(built[name], name).rows if row.matched][0]
+    unit = matched.islands[0] if end == "left" else matched.islands[-1]
+    assert unit.dummy
+    path = copy_with(built[name], tmp_path / "cut.gds", cut("MIM", kdb.Region(unit.box.enlarged(10, 10))))
+    assert [line.split(" of the row")[0] for line in findings(path, name)] == [f"end dummy missing at the {end} end"]
+
+
+# A dummy whose top plate no longer reaches c is a capacitor on a net of its own, so no row keeps its dummies.
+def test_built_cap_array_with_floating_dummy_tops_fails(built, tmp_path):
+    name = "cap_array_small"
+    everything = kdb.Region(kdb.Box(-10 ** 7, -10 ** 7, 10 ** 7, 10 ** 7))
+    path = copy_with(built[name], tmp_path / "cut.gds", cut("TopVia1", everything))
+    found = findings(path, name)
+    assert any(line.startswith("end dummy missing") for line in found), found
+    assert not any(line.startswith("guard ring missing") for line in found), found
 
 
 @pytest.mark.parametrize("side", ["top", "bottom"])
@@ -181,7 +218,7 @@ def test_open_or_wrong_ring_fails(cases, name, polarity):
 # INPUTS
 def test_cell_without_mos_passes(cases, capsys):
     assert structure.main([str(cases("no_mos")), "no_mos"]) == 0
-    assert capsys.readouterr().out == "no_mos: holds no MOS, nothing to check\n"
+    assert capsys.readouterr().out == "no_mos: holds no MOS or MIM, nothing to check\n"
 
 
 @pytest.mark.parametrize("name, cell, says", [("absent", "absent", "no such file"), ("empty", "empty", "the file is empty"),

@@ -8,9 +8,13 @@ from .. import kit
 from . import gds
 
 # Conductors from diffusion up, and the pairs that touch
-CONDUCTORS = ("Diffusion", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+# MIM is a MIM unit's top plate, which reaches TopMetal1 through Vmim; Metal5 below it is the bottom plate, so the two
+# never join by overlap.
+CONDUCTORS = ("Diffusion", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+              "TopVia1", "TopMetal1", "Vmim", "MIM")
 JOINS = [("Diffusion", "Cont"), ("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"),
-         ("Via2", "Metal3"), ("Metal3", "Via3"), ("Via3", "Metal4"), ("Metal4", "Via4"), ("Via4", "Metal5")]
+         ("Via2", "Metal3"), ("Metal3", "Via3"), ("Via3", "Metal4"), ("Metal4", "Via4"), ("Via4", "Metal5"),
+         ("Metal5", "TopVia1"), ("TopVia1", "TopMetal1"), ("TopMetal1", "Vmim"), ("Vmim", "MIM")]
 
 
 class StructureError(Exception):
@@ -19,10 +23,10 @@ class StructureError(Exception):
 
 @dataclasses.dataclass
 class Island:
-    activ: kdb.Polygon
-    polarity: str           # n or p
-    gates: list             # nets of the gate fingers, left to right
-    diffusions: list        # nets of the diffusions, left to right
+    activ: kdb.Polygon      # the Activ, or a MIM unit's MIM
+    polarity: str           # n or p, or mim for a MIM unit
+    gates: list             # nets of the gate fingers, left to right, or of a MIM unit's top plate
+    diffusions: list        # nets of the diffusions, left to right, or of a MIM unit's bottom plate
     well: kdb.Polygon = None
 
     @property
@@ -65,7 +69,7 @@ class Structure:
 
 
 def inspect(path, cell_name):
-    """Every MOS island of a cell, its rows and common-centroid arrays, and what the structure rules find wrong.
+    """Every MOS island and MIM unit of a cell, its rows and common-centroid arrays, and what the structure rules find wrong.
 
     A gate is GatPoly over Activ, a PMOS gate lies inside NWell and an NMOS gate outside. An island is one merged Activ
     polygon that holds gates. A dummy is an island whose gates and diffusions all sit on one net.
@@ -80,6 +84,10 @@ def inspect(path, cell_name):
     Each NMOS island must lie in the hole of a closed loop of tie Activ under pSD and outside NWell, each PMOS island in
     the hole of a closed loop of tie Activ clear of pSD inside the NWell of its gates. Tie Activ is Activ that no GatPoly
     overlaps.
+
+    A MIM unit counts as an island of its own, whose top plate stands for the gates and whose bottom plate on Metal5 for
+    the diffusions, so that a dummy unit has both plates on one net. MIM units make rows and arrays of their own, between
+    which only MIM ends a row, and they need no ring.
     """
     layout, cell = _read(path, cell_name)
     dbu = layout.dbu
@@ -88,11 +96,12 @@ def inspect(path, cell_name):
         index = layout.find_layer(*kit.layer(name))
         return kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index)).merged()
 
-    activ, poly, nwell, implant = merged("Activ"), merged("GatPoly"), merged("NWell"), merged("pSD")
+    activ, poly, nwell, implant, mim = merged("Activ"), merged("GatPoly"), merged("NWell"), merged("pSD"), merged("MIM")
     gates = activ & poly
-    if gates.is_empty():
+    if gates.is_empty() and mim.is_empty():
         return Structure(cell_name, [], [], [], [])
     probe = _connectivity(layout, cell)
+    between = {"n": activ, "p": activ, "mim": mim}
 
     # ISLANDS
     islands = []
@@ -105,18 +114,20 @@ def inspect(path, cell_name):
         well = next(nwell.interacting(kdb.Region(fingers)).each()) if polarity == "p" else None
         islands.append(Island(polygon, polarity, [probe("GatPoly", gate) for gate in fingers],
                               [probe("Diffusion", diffusion) for diffusion in diffusions], well))
+    for unit in mim.each():
+        islands.append(Island(unit, "mim", [probe("MIM", unit)], [probe("Metal5", unit)]))
     islands.sort(key=lambda island: (island.box.bottom, island.box.left))
 
     # ROWS
     rows = []
     levels = {}
     for island in islands:
-        levels.setdefault((island.box.bottom, island.box.top), []).append(island)
-    for (bottom, top), level in levels.items():
+        levels.setdefault((island.polarity == "mim", island.box.bottom, island.box.top), []).append(island)
+    for (_, bottom, top), level in levels.items():
         level.sort(key=lambda island: island.box.left)
         rows.append(Row([level[0]]))
         for left, right in zip(level, level[1:]):
-            if _activ_between(activ, kdb.Box(left.box.right, bottom, right.box.left, top)):
+            if _activ_between(between[left.polarity], kdb.Box(left.box.right, bottom, right.box.left, top)):
                 rows.append(Row([right]))
             else:
                 rows[-1].islands.append(right)
@@ -132,7 +143,7 @@ def inspect(path, cell_name):
                 findings.append(f"end dummy missing at the {end} end of the {_place(row.box, dbu, 'row')}")
 
     # COMMON-CENTROID ARRAYS
-    arrays = _arrays([row for row in rows if row.matched], activ)
+    arrays = _arrays([row for row in rows if row.matched], between)
     for array in arrays:
         for side, row in (("above", array[0]), ("below", array[-1])):
             nearest = _next_row(rows, row, side)
@@ -145,6 +156,8 @@ def inspect(path, cell_name):
     psub_holes = _holes((ties & implant) - nwell)
     well_holes = {}
     for island in islands:
+        if island.polarity == "mim":
+            continue
         if island.polarity == "n":
             holes, kind = psub_holes, "pSD tie ring outside NWell"
         else:
@@ -194,14 +207,14 @@ def _point_in(polygon):
     return kdb.Point(sum(point.x for point in corners) // len(corners), sum(point.y for point in corners) // len(corners))
 
 
-def _activ_between(activ, box):
-    """Whether any Activ reaches inside the box, whose edges touch the two neighbours."""
+def _activ_between(region, box):
+    """Whether any of the region, Activ or MIM, reaches inside the box, whose edges touch the two neighbours."""
     if box.width() <= 2 or box.height() <= 2:
         return False
-    return not activ.interacting(kdb.Region(box.enlarged(-1, -1))).is_empty()
+    return not region.interacting(kdb.Region(box.enlarged(-1, -1))).is_empty()
 
 
-def _arrays(matched, activ):
+def _arrays(matched, between):
     """Groups of two or more matched rows, joined as the rule in inspect() says, each top row first."""
     group = list(range(len(matched)))
 
@@ -217,7 +230,7 @@ def _arrays(matched, activ):
             left, right = max(lower.box.left, upper.box.left), min(lower.box.right, upper.box.right)
             same = lower.islands[0].polarity == upper.islands[0].polarity
             if same and left < right and lower.gate_nets & upper.gate_nets \
-                    and not _activ_between(activ, kdb.Box(left, lower.box.top, right, upper.box.bottom)):
+                    and not _activ_between(between[lower.islands[0].polarity], kdb.Box(left, lower.box.top, right, upper.box.bottom)):
                 group[root(i)] = root(j)
     found = {}
     for index, row in enumerate(matched):
@@ -226,7 +239,9 @@ def _arrays(matched, activ):
 
 
 def _next_row(rows, row, side):
-    """The nearest row above or below that overlaps the row along x."""
+    """The nearest row above or below of the same kind, MOS or MIM, that overlaps the row along x."""
+    mim = row.islands[0].polarity == "mim"
+    rows = [other for other in rows if (other.islands[0].polarity == "mim") == mim]
     if side == "above":
         found = [other for other in rows if other.box.bottom >= row.box.top]
         distance = lambda other: other.box.bottom - row.box.top  # noqa: E731
@@ -257,7 +272,7 @@ def _count(things, one, many=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the end dummies, dummy rows and guard rings of every MOS in a cell.")
+    parser = argparse.ArgumentParser(description="Check the end dummies, dummy rows and guard rings of every MOS, and the dummies of every MIM array, in a cell.")
     parser.add_argument("gds")
     parser.add_argument("cell")
     args = parser.parse_args(argv)
@@ -268,16 +283,22 @@ def main(argv=None):
         print(f"{args.cell}: structure check could not run")
         return 2
     if not found.islands:
-        print(f"{args.cell}: holds no MOS, nothing to check")
+        print(f"{args.cell}: holds no MOS or MIM, nothing to check")
         return 0
     for line in found.findings:
         print(f"{args.cell}: {line}")
     if found.findings:
         print(f"{args.cell}: structure check failed, {_count(found.findings, 'finding')}")
         return 1
-    dummies = sum(island.dummy for island in found.islands)
-    print(f"{args.cell}: structure clean: {_count(found.islands, 'MOS island')} ({_count(dummies, 'dummy', 'dummies')}) in "
-          f"{_count(found.rows, 'row')}, {_count(found.arrays, 'common-centroid array')}, each island in a closed ring of its substrate type")
+    parts = []
+    for kinds, one in ((("n", "p"), "MOS island"), (("mim",), "MIM unit")):
+        chosen = [island for island in found.islands if island.polarity in kinds]
+        if chosen:
+            dummies = sum(island.dummy for island in chosen)
+            parts.append(f"{_count(chosen, one)} ({_count(dummies, 'dummy', 'dummies')})")
+    rings = ", each MOS island in a closed ring of its substrate type" if "MOS" in parts[0] else ""
+    print(f"{args.cell}: structure clean: {' and '.join(parts)} in {_count(found.rows, 'row')}, "
+          f"{_count(found.arrays, 'common-centroid array')}{rings}")
     return 0
 
 

@@ -24,7 +24,7 @@ Three own checks stand beside signoff, each run as `python3 -m yanora.checks.NAM
 
 | Check | Judges | Run by |
 |---|---|---|
-| structure | end dummies, dummy rows of common-centroid arrays, and a closed ring of its substrate type around every MOS | pytest on every primitive, and the signoff faults guard_ring_deleted and dummy_row_deleted |
+| structure | end dummies and the dummy rows of common-centroid arrays, of MOS islands and MIM units alike, and a closed ring of its substrate type around every MOS | pytest on every primitive, and the signoff faults guard_ring_deleted and dummy_row_deleted |
 | rules | LU.b (N+ Activ to a pSD tie, at most 20 µm) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2 | `make rules`, a step of `make check`, on every built layout |
 | ring | a lone tie ring is one closed, tied and labelled loop | pytest on every ring |
 
