@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -27,3 +28,11 @@ def built(tmp_path_factory):
 @pytest.fixture
 def layouts(built):
     return lambda *cells: {name: built[name] for name in cells}
+
+
+def generated_cases(tmp_path_factory, script):
+    """Run a committed case script into a fresh folder; returns name -> the NAME.gds that it wrote."""
+    folder = tmp_path_factory.mktemp(Path(script).parent.name)
+    done = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return lambda name: folder / f"{name}.gds"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, generated_cases
 from yanora import kit
 from yanora.checks import rules
 
@@ -19,10 +19,7 @@ LIMIT_E = {"M1": 0.22, "M2": 0.24, "M3": 0.24, "M4": 0.24, "M5": 0.24}
 
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rules")
-    done = subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(folder)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return lambda name: folder / f"{name}.gds"
+    return generated_cases(tmp_path_factory, CASES / "make_cases.py")
 
 
 def figures(path):

@@ -4,7 +4,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, generated_cases
 from yanora import kit, records
 from yanora.checks import structure
 
@@ -14,10 +14,7 @@ CASES = ROOT / "tests/cases/structure"
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
     """The generated cases, each NAME.gds with its top cell NAME."""
-    folder = tmp_path_factory.mktemp("structure")
-    done = subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(folder)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return lambda name: folder / f"{name}.gds"
+    return generated_cases(tmp_path_factory, CASES / "make_cases.py")
 
 
 def findings(path, name):
@@ -73,28 +70,6 @@ def test_built_rows_and_arrays(built):
             assert sum(not island.dummy for island in found.islands) == 2 * units, name
 
 
-# MIM ARRAYS
-@pytest.mark.parametrize("side", ["top", "bottom"])
-def test_built_cap_array_without_a_dummy_row_fails(built, tmp_path, side):
-    name = "cap_array_small"
-    rows = structure.inspect(built[name], name).rows
-    row = rows[-1] if side == "top" else rows[0]
-    assert not row.matched
-    path = copy_with(built[name], tmp_path / "cut.gds", cut("MIM", kdb.Region(row.box.enlarged(10, 10))))
-    assert [line.split(",")[0] for line in findings(path, name)] == [
-        f"dummy row missing {'above' if side == 'top' else 'below'} the {side} row of the common-centroid array"]
-
-
-@pytest.mark.parametrize("end", ["left", "right"])
-def test_built_cap_array_without_an_end_dummy_fails(built, tmp_path, end):
-    name = "cap_array_small"
-    matched = [row for row in structure.inspect(built[name], name).rows if row.matched][0]
-    unit = matched.islands[0] if end == "left" else matched.islands[-1]
-    assert unit.dummy
-    path = copy_with(built[name], tmp_path / "cut.gds", cut("MIM", kdb.Region(unit.box.enlarged(10, 10))))
-    assert [line.split(" of the row")[0] for line in findings(path, name)] == [f"end dummy missing at the {end} end"]
-
-
 # A dummy whose top plate no longer reaches c is a capacitor on a net of its own, so no row keeps its dummies.
 def test_built_cap_array_with_floating_dummy_tops_fails(built, tmp_path):
     name = "cap_array_small"
@@ -105,23 +80,25 @@ def test_built_cap_array_with_floating_dummy_tops_fails(built, tmp_path):
     assert not any(line.startswith("guard ring missing") for line in found), found
 
 
+# A pair loses its islands from Activ and a MIM array its units from MIM.
+@pytest.mark.parametrize("name, layer", [("pair_common_centroid_medium", "Activ"), ("cap_array_small", "MIM")])
 @pytest.mark.parametrize("side", ["top", "bottom"])
-def test_built_pair_without_a_dummy_row_fails(built, tmp_path, side):
-    name = "pair_common_centroid_medium"
+def test_built_array_without_a_dummy_row_fails(built, tmp_path, name, layer, side):
     rows = structure.inspect(built[name], name).rows
     row = rows[-1] if side == "top" else rows[0]
     assert not row.matched
-    path = copy_with(built[name], tmp_path / "cut.gds", cut("Activ", kdb.Region(row.box.enlarged(10, 10))))
+    path = copy_with(built[name], tmp_path / "cut.gds", cut(layer, kdb.Region(row.box.enlarged(10, 10))))
     assert [line.split(",")[0] for line in findings(path, name)] == [
         f"dummy row missing {'above' if side == 'top' else 'below'} the {side} row of the common-centroid array"]
 
 
+@pytest.mark.parametrize("name, layer", [("mirror_simple_small", "Activ"), ("cap_array_small", "MIM")])
 @pytest.mark.parametrize("end", ["left", "right"])
-def test_built_mirror_without_an_end_dummy_fails(built, tmp_path, end):
-    name = "mirror_simple_small"
-    row = structure.inspect(built[name], name).rows[0]
+def test_built_row_without_an_end_dummy_fails(built, tmp_path, name, layer, end):
+    row = [row for row in structure.inspect(built[name], name).rows if row.matched][0]
     island = row.islands[0] if end == "left" else row.islands[-1]
-    path = copy_with(built[name], tmp_path / "cut.gds", cut("Activ", kdb.Region(island.box.enlarged(10, 10))))
+    assert island.dummy
+    path = copy_with(built[name], tmp_path / "cut.gds", cut(layer, kdb.Region(island.box.enlarged(10, 10))))
     assert [line.split(" of the row")[0] for line in findings(path, name)] == [f"end dummy missing at the {end} end"]
 
 
