@@ -8,11 +8,22 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def run_klayout(script, folder, **variables):
+    """Run a KLayout script with the kit's PCells and a temp folder of its own inside folder; returns the finished process.
+
+    The kit's SG13_dev autorun writes each preprocessed PCell module to one fixed file in the temp folder, so KLayout
+    runs that share a temp folder race on it.
+    """
+    temp = Path(folder) / ".tmp"
+    temp.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(temp.resolve()))
+    argv = ["klayout", "-zz", "-r", str(script), *(word for key, value in variables.items() for word in ("-rd", f"{key}={value}"))]
+    return subprocess.run(argv, env=env, capture_output=True, text=True)
+
+
 def build_layouts(folder, cells):
     """Build the named primitives with the project's KLayout entry into folder."""
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "yanora/layout/build.py"), "-rd", f"out={folder}", "-rd", f"cells={','.join(cells)}"],
-                          env=env, capture_output=True, text=True)
+    done = run_klayout(ROOT / "yanora/layout/build.py", folder, out=folder, cells=",".join(cells))
     assert done.returncode == 0, done.stdout + done.stderr
     return {name: Path(folder) / f"{name}.gds" for name in cells}
 

@@ -1,20 +1,11 @@
-import os
-import subprocess
-
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_klayout
 from yanora import kit
 
 
-def run_build(tmp_path, cells):
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "yanora/layout/build.py"), "-rd", f"out={tmp_path}", "-rd", f"cells={cells}"],
-                          env=env, capture_output=True, text=True)
-
-
 def test_unknown_cell_fails(tmp_path):
-    done = run_build(tmp_path, "mirror_simple_huge")
+    done = run_klayout(ROOT / "yanora/layout/build.py", tmp_path, out=tmp_path, cells="mirror_simple_huge")
     assert done.returncode == 1
     assert "no record for mirror_simple_huge" in done.stdout + done.stderr
 

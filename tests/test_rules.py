@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -74,9 +75,10 @@ def test_latchup_without_n_plus_or_without_tie(cases):
 
 def kit_deck(path, tables, folder):
     """Markers of each rule from the kit's DRC deck on the cell of path's name, with the deck's exit code."""
-    folder.mkdir()
+    (folder / ".tmp").mkdir(parents=True)
+    env = dict(os.environ, TMPDIR=str((folder / ".tmp").resolve()))
     done = subprocess.run([sys.executable, str(kit.path(DECK)), f"--path={path}", f"--topcell={path.stem}", "--mp=1",
-                           f"--run_dir={folder}", *[f"--table={table}" for table in tables]], cwd=folder, capture_output=True, text=True)
+                           f"--run_dir={folder}", *[f"--table={table}" for table in tables]], cwd=folder, env=env, capture_output=True, text=True)
     reports = list(folder.glob("*.lyrdb"))
     assert len(reports) == 1, done.stdout[-2000:] + done.stderr[-2000:]
     markers = {}
