@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # Commands that signoff starts (fault checks) say python3, so the venv goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layouts netlists signoff rules test check pending
+.PHONY: all venv layouts netlists signoff rules test check pending klayout-race
 
 all: signoff
 
@@ -27,9 +27,11 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # BUILD
+# The kit's SG13_dev autorun writes each preprocessed PCell module to one fixed file in the temp folder, and KLayout
+# runs that share a temp folder race on it, so every KLayout command gets a temp folder of its own.
 layouts:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
-	$(KLAYOUT) -zz -r yanora/layout/build.py -rd out=build/gds
+	mkdir -p build/tmp/layouts && TMPDIR=$(CURDIR)/build/tmp/layouts $(KLAYOUT) -zz -r yanora/layout/build.py -rd out=build/gds$(if $(CELLS), -rd cells=$(CELLS))
 
 netlists: $(STAMP)
 	$(PYTHON) -m yanora.netlist build/cells
@@ -51,3 +53,9 @@ pending:
 	@grep -v '^\s*$$' signoff/pending
 
 check: signoff rules test pending
+
+# STUDIES
+# Outside CI: eight layout builds at once, five rounds, with a temp folder each and then with the shared one.
+klayout-race:
+	benches/study/klayout_race.sh own 8 5
+	benches/study/klayout_race.sh shared 8 5
