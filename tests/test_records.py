@@ -1,5 +1,8 @@
+import re
+
 import pytest
 
+from conftest import ROOT, run_klayout
 from yanora import records
 
 GOOD_RPPD = {"w": 0.5, "l": 4.0, "segments": 2}
@@ -231,6 +234,7 @@ def test_garbled_cap_array_fails(change, message):
 
 def test_cap_array_limits():
     # side: cmim_minLW and cmim_maxLW
+    # cmim_minLW and MIM.f no longer bind, as the TopMetal1 limit of 2.40 lies above them; their refusals stay.
     with pytest.raises(records.RecordError, match="unit = 1.135 is below the minimum 1.14"):
         records.make("cap_array", "small", GOOD_CAP | {"unit": 1.135})
     with pytest.raises(records.RecordError, match="unit = 1000.005 is above the maximum 1000"):
@@ -239,11 +243,17 @@ def test_cap_array_limits():
     # area: MIM.f and MIM.g; a side of 1.14 passes the side rule and a side of 1000 fails on area
     with pytest.raises(records.RecordError, match="a unit of 1.2996 um2 is below the minimum MIM area 1.3 um2"):
         records.make("cap_array", "small", GOOD_CAP | {"unit": 1.14})
-    assert records.make("cap_array", "small", GOOD_CAP | {"unit": 1.145}).unit == 1.145
+    with pytest.raises(records.RecordError, match="unit = 1.145 gives a TopMetal1 plate of 1.26 um, below TM1.a = 1.64 um"):
+        records.make("cap_array", "small", GOOD_CAP | {"unit": 1.145})
     with pytest.raises(records.RecordError, match="above the maximum MIM area 5625"):
         records.make("cap_array", "small", GOOD_CAP | {"unit": 1000.0})
     with pytest.raises(records.RecordError, match="a unit of 5625.750025 um2 is above the maximum MIM area 5625"):
         records.make("cap_array", "small", GOOD_CAP | {"unit": 75.005})
+
+    # TopMetal1: TM1.a over the PCell's plate, one Vmim column up to 2.395 and two from 2.40
+    with pytest.raises(records.RecordError, match="unit = 2.395 gives a TopMetal1 plate of 1.26 um, below TM1.a = 1.64 um"):
+        records.make("cap_array", "small", GOOD_CAP | {"unit": 2.395})
+    assert records.make("cap_array", "small", GOOD_CAP | {"unit": 2.4}).unit == 2.4
 
     # capacitance: cmim_maxC, which binds before MIM.g, so a side of 75 passes the area rule and fails here
     assert records.make("cap_array", "small", GOOD_CAP | {"unit": 72.975}).unit_ff == pytest.approx(7999.7, abs=0.05)
@@ -256,3 +266,30 @@ def test_cap_array_limits():
     assert records.make("cap_array", "small", GOOD_CAP | {"units": 4}).units == 4
     with pytest.raises(records.RecordError, match="units = 3 is below the minimum 4"):
         records.make("cap_array", "small", GOOD_CAP | {"units": 3})
+
+
+def test_cap_unit_top_metal_width():
+    assert records.top_metal_width(2.395) == pytest.approx(1.26)
+    assert records.top_metal_width(2.4) == pytest.approx(2.52)
+    assert records.top_metal_width(7.5) == pytest.approx(7.56)
+
+
+def test_cap_arrays_of_the_design_load():
+    arrays = {name: record.unit for name, record in records.load().items() if isinstance(record, records.CapArray)}
+    assert arrays == {"cap_array_small": 5.0, "cap_array_medium": 7.5, "cap_array_large": 7.5}
+
+
+# the kit's cmim PCell, drawn in KLayout
+def test_cap_unit_top_metal_width_matches_the_kit_pcell(tmp_path):
+    sides = [2.395, 2.4, 5.0, 7.5]
+    done = run_klayout(ROOT / "tests/cases/cmim_top_metal.py", tmp_path, sides=",".join(f"{side:g}" for side in sides))
+    assert done.returncode == 0, done.stdout + done.stderr
+    drawn = {}
+    for line in done.stdout.splitlines():
+        found = re.fullmatch(r"side (\S+) width (\S+) height (\S+)", line.strip())
+        assert found, f"unparsed line {line!r}"
+        drawn[float(found[1])] = (float(found[2]), float(found[3]))
+    assert sorted(drawn) == sides, done.stdout + done.stderr
+    for side, (width, height) in drawn.items():
+        assert width == pytest.approx(records.top_metal_width(side), abs=0.001), side
+        assert height == pytest.approx(records.top_metal_width(side), abs=0.001), side

@@ -9,6 +9,8 @@ from . import kit
 PRIMITIVES = Path(__file__).resolve().parent.parent / "design" / "primitives.toml"
 SIZES = ("small", "medium", "large")
 
+VMIM_SPACE = 0.84          # space between Vmim in the kit's cmim PCell, its own figure and no tech-file rule
+
 
 class RecordError(Exception):
     pass
@@ -198,6 +200,9 @@ class CapArray:
             raise RecordError(f"{self.name}: a unit of {area} um2 is below the minimum MIM area {kit.rule('Mim_f')} um2")
         if area > kit.rule("Mim_g") + 1e-9:
             raise RecordError(f"{self.name}: a unit of {area} um2 is above the maximum MIM area {kit.rule('Mim_g')} um2")
+        plate = top_metal_width(self.unit)
+        if plate < kit.rule("TM1_a") - 1e-9:
+            raise RecordError(f"{self.name}: unit = {self.unit} gives a TopMetal1 plate of {plate:g} um, below TM1.a = {kit.rule('TM1_a')} um")
         limit = _si(kit.rule("cmim_maxC")) * 1e15
         if self.unit_ff > limit + 1e-9:
             raise RecordError(f"{self.name}: a unit of {self.unit_ff:.1f} fF is above the cmim maximum {limit:g} fF")
@@ -211,6 +216,14 @@ def unit_capacitance(side):
     area = _si(kit.rule("cmim_caspec")) * 1e15 / 1e12      # fF/um2
     edge = _si(kit.rule("cmim_cpspec")) * 1e15 / 1e6       # fF/um
     return area * side ** 2 + edge * 4 * side
+
+
+def top_metal_width(side):
+    """Width of the TopMetal1 plate that the kit's cmim PCell draws over a square unit of side um: the Vmim columns that
+    fit at their pitch, less one space, and TV1.d beyond the outer Vmim on both sides."""
+    pitch = kit.rule("TV1_a") + VMIM_SPACE
+    columns = math.floor((side - 2 * kit.rule("Mim_d") + VMIM_SPACE) / pitch + kit.rule("epsilon1"))
+    return round(columns * pitch - VMIM_SPACE + 2 * kit.rule("TV1_d"), 6)
 
 
 def _si(value):
