@@ -201,6 +201,8 @@ The top plates of a column are joined by one TopMetal1 strip. A's columns rise t
 
 The capacitance is the kit's 1.5 fF/µm² over the MIM area and 0.04 fF/µm along its edge, as the schematic gives it at tt. Areas and wiring_fF are the figures of ``signoff run signoff/primitives.toml --only drc,lvs,pex -v``, in which all three sizes passed DRC and LVS. The large array holds 2.05 pF a side, above the 2 pF at which the filter's C6 and C7 start.
 
+The record refuses a unit side below 2.40 µm. The kit's ``cmim`` PCell sizes its TopMetal1 plate by the Vmim columns that fit at a pitch of TV1_a plus 0.84 µm, a figure of the PCell's own, so a side below 2.40 µm gets one column and a plate 1.26 µm wide, which breaks TM1.a (1.64 µm). From 2.40 µm it gets two columns and 2.52 µm. ``records.top_metal_width`` follows the PCell from the kit's rule values, and ``test_cap_unit_top_metal_width_matches_the_kit_pcell`` draws the PCell in KLayout at 2.395, 2.40, 5.0 and 7.5 µm and compares its plate with that width within 1 nm. ``test_cap_array_limits`` refuses 2.395 µm and takes 2.40 µm. We built cap arrays of 2.40 µm units with 8 and 24 units a side by a scratch script and ran the kit's ``run_drc.py`` on them. They broke only the density rules (M1.j to M4.j, M5.k, TM2.c, AFil.g and GFil.g) that cap_array_small breaks in the same run, which signoff's drc passes.
+
 signoff's lvs drops each dummy, whose plates are both on c, as a shorted device, and compares the merged area of each side (675 µm² a side in the medium array). A dummy whose top plate floats, or which lies on a, fails it. We tried both on altered copies of the medium layout, with a scratch configuration that lists only that cell. The extracted netlists keep the dummies as shorted capacitors, which carry no current.
 
 From ``signoff extract signoff/primitives.toml cap_array_small cap_array_medium cap_array_large``, the wiring couples a and b alike, and the substrate node of the extraction is the untied one that signoff ties to ground.
@@ -466,4 +468,4 @@ Known weaknesses
 - In cap_array the TopMetal1 strips of unlike neighbouring columns, and each bus where it passes the ends of the other side's columns, couple a to b by 7.7, 14.7 and 24.6 fF in the small, medium and large arrays. Where A and B are C7 and C6, this couples vo to vm. We have not drawn a TopMetal1 shield on c between unlike columns. It would take about 3.3 µm more in each of the five column spaces that need one.
 - The dummy ring is made of full units, so the dummies take 24 of the 40 units of the small array, 26 of 50 in the medium and 32 of 80 in the large. The MIM of A and B covers 17%, 27% and 37% of the outlines.
 - cap_array has no substrate tie, and the c plate's capacitance to substrate (53.8 fF in the medium array) goes to the untied node of its extraction. The block above must tie the substrate.
-- The record takes a unit down to the kit's 1.145 µm, but below a side of about 2.4 µm the ``cmim`` PCell draws one Vmim and a TopMetal1 plate of 1.26 µm, narrower than TM1.a. We ran DRC only on the three sizes in ``design/primitives.toml``.
+- The unit side is held only against TM1.a. The record's other limits are the kit's device limits, and we ran DRC on the three sizes in ``design/primitives.toml`` and on the two scratch arrays of 2.40 µm units, not on the sides between.

@@ -51,6 +51,8 @@ These two commands are all that a new user runs. On first use `make` creates `.v
 
 Both need `PDK_ROOT` set and `python3` (3.11 or newer) on the path. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for the kit. `make check` is what CI runs.
 
+The Makefile's KLayout command and each fault build make a temp folder of their own under `build/tmp` and set TMPDIR to it, and so do the tests in their own folders, because the kit's SG13_dev autorun writes to one fixed file in the temp folder and KLayout runs that share it race (Layout builds, Temp folders). `make klayout-race`, outside CI, counts the failed builds with and without that folder.
+
 ## Layout of the repository
 
 | Folder | Holds |
