@@ -28,7 +28,7 @@ Python's ``tempfile`` passes over a TMPDIR that does not exist and falls back to
 
 ``tests/test_temp_folders.py`` holds this in two ways:
 
-- Every Makefile recipe line and every build or command of ``signoff/*.toml`` that starts KLayout must set TMPDIR, in its environment for KLayout, to a folder under the run's ``build/`` that the same line makes first and that no other line uses. Its cases include a shared folder, a missing TMPDIR, TMPDIR on ``/tmp``, a folder outside ``build/`` and a folder that is not made, each of which must fail.
+- Each KLayout command on a Makefile recipe line or in a build or command of ``signoff/*.toml`` must set TMPDIR, in its own environment, to a folder under the run's ``build/`` that the same line makes first and that no other command uses. Its cases include a shared folder, a missing TMPDIR, a second KLayout command on the line without one, TMPDIR on ``/tmp``, a folder outside ``build/`` and a folder that is not made, each of which must fail.
 - A folder stands in for the system temp folder, with a folder in place of every file that the autorun writes there, so that any run that writes there loses its PCells. ``make layouts CELLS=pair_interdigitated_small`` and each fault build of ``signoff/*.toml`` must pass with it as TMPDIR and leave it as it was. The same commands with the system temp folder in place of their own, as they stood before, must fail with ``has no PCell``. This does not depend on two runs meeting by chance.
 
 Race study

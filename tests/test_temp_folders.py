@@ -9,8 +9,8 @@ import pytest
 from conftest import ROOT
 from yanora import kit
 
-KLAYOUT = re.compile(r"(?:^|[\s;&|(])(?:klayout|\$\(KLAYOUT\))\s")
-ASSIGNMENT = re.compile(r"\bTMPDIR=(\S+)\s+(?:[A-Za-z_]\w*=\S+\s+)*(?:klayout|\$\(KLAYOUT\))\s")
+KLAYOUT = re.compile(r"(?<![\w/.$-])(?:klayout|\$\(KLAYOUT\))(?=\s|$)")
+ENVIRONMENT = re.compile(r"(?:[A-Za-z_]\w*=\S+\s+)*$")
 RUN_ROOT = re.compile(r"^(?:\$\(CURDIR\)|\$PWD|\$\{PWD\})/")
 
 
@@ -27,24 +27,24 @@ def command_lines(makefile, configurations):
 
 
 def temp_folder_faults(lines):
-    """Each KLayout command line that does not set TMPDIR to a folder of its own, made first, inside the run's build folder."""
+    """Each KLayout command that does not set TMPDIR to a folder of its own, made first, inside the run's build folder."""
     faults, owners = [], {}
     for place, line in lines:
-        if not KLAYOUT.search(line):
-            continue
-        match = ASSIGNMENT.search(line)
-        if not match:
-            faults.append(f"{place}: KLayout starts without a TMPDIR of its own")
-            continue
-        folder = RUN_ROOT.sub("", match[1])
-        if folder == match[1] or not folder.startswith("build/"):
-            faults.append(f"{place}: TMPDIR={match[1]} is not a folder under the run's build/")
-            continue
-        if not re.search(rf"\bmkdir -p {re.escape(folder)}(?=[\s;&])", line[:match.start()]):
-            faults.append(f"{place}: {folder} is not made before KLayout starts")
-        if folder in owners:
-            faults.append(f"{place}: TMPDIR {folder} is shared with {owners[folder]}")
-        owners.setdefault(folder, place)
+        for start in KLAYOUT.finditer(line):
+            before = line[:start.start()]
+            setting = re.search(r"\bTMPDIR=(\S+)", ENVIRONMENT.search(before)[0])
+            if not setting:
+                faults.append(f"{place}: KLayout starts without a TMPDIR of its own")
+                continue
+            folder = RUN_ROOT.sub("", setting[1])
+            if folder == setting[1] or not folder.startswith("build/"):
+                faults.append(f"{place}: TMPDIR={setting[1]} is not a folder under the run's build/")
+                continue
+            if not re.search(rf"\bmkdir -p {re.escape(folder)}(?=[\s;&])", before):
+                faults.append(f"{place}: {folder} is not made before KLayout starts")
+            if folder in owners:
+                faults.append(f"{place}: TMPDIR {folder} is shared with {owners[folder]}")
+            owners.setdefault(folder, place)
     return faults
 
 
@@ -75,6 +75,10 @@ OWN = "mkdir -p build/tmp/one && TMPDIR=$PWD/build/tmp/one KLAYOUT_PATH=kit klay
     ([("a", "mkdir -p tmp/one && TMPDIR=$PWD/tmp/one klayout -zz")], "a: TMPDIR=$PWD/tmp/one is not a folder under the run's build/"),
     ([("a", "TMPDIR=$PWD/build/tmp/one klayout -zz -r build.py")], "a: build/tmp/one is not made before KLayout starts"),
     ([("a", "mkdir -p build/tmp/one && TMPDIR=$PWD/build/tmp/one2 klayout -zz")], "a: build/tmp/one2 is not made before KLayout starts"),
+    ([("a", "mkdir -p build/tmp/one && KLAYOUT_PATH=kit TMPDIR=$PWD/build/tmp/one klayout -zz")], None),
+    ([("a", OWN + " && klayout -zz -r other.py")], "a: KLayout starts without a TMPDIR of its own"),
+    ([("a", OWN + " && TMPDIR=$PWD/build/tmp/one klayout -zz -r other.py")], "a: TMPDIR build/tmp/one is shared with a"),
+    ([("a", "mkdir -p build/tmp/one && TMPDIR=$PWD/build/tmp/one true && klayout -zz")], "a: KLayout starts without a TMPDIR of its own"),
 ])
 def test_temp_folder_cases(lines, fault):
     assert temp_folder_faults(lines) == ([fault] if fault else [])
@@ -140,12 +144,15 @@ def test_makefile_build_keeps_out_of_the_system_temp_folder(tmp_path, blocked):
     assert "has no PCell" in shared.stdout + shared.stderr
 
 
-def fault_builds():
-    return [(place, line) for place, line in command_lines(ROOT / "Makefile", sorted((ROOT / "signoff").glob("*.toml")))
-            if ":build" in place and KLAYOUT.search(line)]
+FAULT_BUILDS = [(place, line) for place, line in project_lines() if ":build" in place and KLAYOUT.search(line)]
 
 
-@pytest.mark.parametrize("place, line", fault_builds(), ids=[place for place, _ in fault_builds()])
+# An empty list would leave the test below with nothing to run, so it fails here instead.
+def test_fault_builds_are_found():
+    assert len(FAULT_BUILDS) >= 2, FAULT_BUILDS
+
+
+@pytest.mark.parametrize("place, line", FAULT_BUILDS, ids=[place for place, _ in FAULT_BUILDS])
 def test_fault_build_keeps_out_of_the_system_temp_folder(tmp_path, blocked, place, line):
     folder, before = run_folder(tmp_path), settled(blocked)
     done = shell(line, folder, blocked)
