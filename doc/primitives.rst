@@ -132,6 +132,8 @@ mirror_cascoded is a wide-swing PMOS cascode. The mirror row sits on VDD with it
 
 The ``mirror`` bench biases vcas from a diode-connected ``sg13_hv_pmos`` (1 µm/2 µm) fed by the nominal 5 µA, so that vcas follows the threshold over process and temperature. In ngspice runs of the bench on the schematic every device of the mirror sat at least 0.19 V above its Vdsat at all three corners.
 
+A record may also carry ``divide``, the input islands for each output island, which gives the 1:divide outputs of the symmetrical OTAs. With divide above 1 the ratio must be 1 and islands a multiple of divide, and the output device gets islands/divide islands, spread among the input islands along both rows. The primitive records leave divide at 1. The ota_gain load of ``design/ota.toml`` (ten input islands and one output island) is drawn by the same builder in ``tests/test_ota_records.py``, where the structure check passes and the drains of each row fall into groups of ten and one. No LVS has been run on it.
+
 Simple PMOS mirror
 ------------------
 

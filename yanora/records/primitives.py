@@ -1,24 +1,13 @@
 # Runs under KLayout's Python too, so it imports only the standard library.
 import dataclasses
 import math
-import tomllib
-from pathlib import Path
 
-from . import kit
+from .. import kit
+from . import RecordError, at_least, at_most, typed_fields
 
-PRIMITIVES = Path(__file__).resolve().parent.parent / "design" / "primitives.toml"
 SIZES = ("small", "medium", "large")
 
 VMIM_SPACE = 0.84          # space between Vmim in the kit's cmim PCell, its own figure and no tech-file rule
-
-
-class RecordError(Exception):
-    pass
-
-
-def _on_grid(value):
-    steps = value / kit.grid()
-    return math.isclose(steps, round(steps), abs_tol=1e-6)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -29,11 +18,11 @@ class RppdSegment:
     segments: int           # stripes in series
 
     def check(self):
-        _at_least(self, "w", kit.rule("rppd_minW"))
-        _at_least(self, "l", kit.rule("rppd_minL"))
-        _at_most(self, "w", kit.rule("rppd_maxW"))
-        _at_most(self, "l", kit.rule("rppd_maxL"))
-        _at_least(self, "segments", 1)
+        at_least(self, "w", kit.rule("rppd_minW"))
+        at_least(self, "l", kit.rule("rppd_minL"))
+        at_most(self, "w", kit.rule("rppd_maxW"))
+        at_most(self, "l", kit.rule("rppd_maxL"))
+        at_least(self, "segments", 1)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -43,8 +32,8 @@ class RingPsub:
     height: float
 
     def check(self):
-        _at_least(self, "width", kit.rule("Act_a"))
-        _at_least(self, "height", kit.rule("Act_a"))
+        at_least(self, "width", kit.rule("Act_a"))
+        at_least(self, "height", kit.rule("Act_a"))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -75,8 +64,8 @@ class MirrorSimple:
             raise RecordError(f"{self.name}: polarity must be 'n' or 'p', not {self.polarity!r}")
         _mos_size(self, self.device, "w", "l")
         _even_fingers(self)
-        _at_least(self, "islands", 1)
-        _at_least(self, "ratio", 1)
+        at_least(self, "islands", 1)
+        at_least(self, "ratio", 1)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -103,8 +92,8 @@ class PairInterdigitated:
     def check(self):
         _mos_size(self, self.device, "w", "l")
         _even_fingers(self)
-        _at_least(self, "islands", 1)
-        _at_least(self, "dummies", 1)
+        at_least(self, "islands", 1)
+        at_least(self, "dummies", 1)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -129,7 +118,7 @@ class PairCommonCentroid:
     def check(self):
         _mos_size(self, self.device, "w", "l")
         _even_fingers(self)
-        _at_least(self, "islands", 1)
+        at_least(self, "islands", 1)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -142,21 +131,32 @@ class MirrorCascoded:
     fingers: int            # fingers an island, even, in both rows
     islands: int            # islands of the input device in each row
     ratio: int              # output islands for each input island
+    divide: int = 1         # input islands for each output island, with ratio 1
 
     device = "pmosHV"
     model = "sg13_hv_pmos"
 
     @property
+    def outputs(self):
+        """Islands of the output device in each row."""
+        return self.islands * self.ratio // self.divide
+
+    @property
     def order(self):
         """Island letters of both rows: D dummy, A input side, B output side."""
-        return "D" + mirror_order(self.islands, self.islands * self.ratio) + "D"
+        return "D" + mirror_order(self.islands, self.outputs) + "D"
 
     def check(self):
         _mos_size(self, self.device, "w", "l")
         _mos_size(self, self.device, "cascode_w", "cascode_l")
         _even_fingers(self)
-        _at_least(self, "islands", 1)
-        _at_least(self, "ratio", 1)
+        at_least(self, "islands", 1)
+        at_least(self, "ratio", 1)
+        at_least(self, "divide", 1)
+        if self.divide > 1 and self.ratio != 1:
+            raise RecordError(f"{self.name}: ratio = {self.ratio} must be 1 when divide = {self.divide}")
+        if self.islands % self.divide:
+            raise RecordError(f"{self.name}: islands = {self.islands} must be a multiple of divide = {self.divide}")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -166,8 +166,8 @@ class RingNwell:
     height: float
 
     def check(self):
-        _at_least(self, "width", kit.rule("Act_a"))
-        _at_least(self, "height", kit.rule("Act_a"))
+        at_least(self, "width", kit.rule("Act_a"))
+        at_least(self, "height", kit.rule("Act_a"))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -193,8 +193,8 @@ class CapArray:
         return unit_capacitance(self.unit)
 
     def check(self):
-        _at_least(self, "unit", kit.rule("cmim_minLW"))
-        _at_most(self, "unit", kit.rule("cmim_maxLW"))
+        at_least(self, "unit", kit.rule("cmim_minLW"))
+        at_most(self, "unit", kit.rule("cmim_maxLW"))
         area = round(self.unit ** 2, 6)
         if area < kit.rule("Mim_f") - 1e-9:
             raise RecordError(f"{self.name}: a unit of {area} um2 is below the minimum MIM area {kit.rule('Mim_f')} um2")
@@ -206,7 +206,7 @@ class CapArray:
         limit = _si(kit.rule("cmim_maxC")) * 1e15
         if self.unit_ff > limit + 1e-9:
             raise RecordError(f"{self.name}: a unit of {self.unit_ff:.1f} fF is above the cmim maximum {limit:g} fF")
-        _at_least(self, "units", 4)
+        at_least(self, "units", 4)
         if self.units % 4:
             raise RecordError(f"{self.name}: units = {self.units} must be a multiple of 4, the units of one side in a matched row")
 
@@ -275,87 +275,38 @@ FIXED = {
 
 
 def _mos_size(record, device, width, length):
-    _at_least(record, width, kit.rule(f"{device}_minW"))
-    _at_least(record, length, kit.rule(f"{device}_minL"))
-    _at_most(record, width, kit.rule(f"{device}_maxW"))
-    _at_most(record, length, kit.rule(f"{device}_maxL"))
+    at_least(record, width, kit.rule(f"{device}_minW"))
+    at_least(record, length, kit.rule(f"{device}_minL"))
+    at_most(record, width, kit.rule(f"{device}_maxW"))
+    at_most(record, length, kit.rule(f"{device}_maxL"))
 
 
 def _even_fingers(record):
-    _at_least(record, "fingers", 2)
+    at_least(record, "fingers", 2)
     if record.fingers % 2:
         raise RecordError(f"{record.name}: fingers = {record.fingers} must be even, so that every island ends on a source")
 
 
-def _at_least(record, field, limit):
-    value = getattr(record, field)
-    if value < limit - 1e-9:
-        raise RecordError(f"{record.name}: {field} = {value} is below the minimum {limit}")
-
-
-def _at_most(record, field, limit):
-    value = getattr(record, field)
-    if value > limit + 1e-9:
-        raise RecordError(f"{record.name}: {field} = {value} is above the maximum {limit}")
-
-
 def make(kind, size, table):
-    """One record from its TOML table, with every field present, typed and within the kit's limits."""
+    """One record from its TOML table, named KIND_SIZE, typed and within the kit's limits. A field with a default may be left out."""
     name = f"{kind}_{size}"
     if kind not in KINDS:
         raise RecordError(f"{name}: unknown kind {kind!r} (known: {', '.join(KINDS)})")
     if size not in SIZES:
         raise RecordError(f"{name}: unknown size {size!r} (known: {', '.join(SIZES)})")
+    return make_record(kind, name, table)
+
+
+def make_record(kind, name, table):
+    """One record of a primitive kind under any name, with the checks of make."""
+    if kind not in KINDS:
+        raise RecordError(f"{name}: unknown kind {kind!r} (known: {', '.join(KINDS)})")
     if not isinstance(table, dict):
         raise RecordError(f"{name}: a record is a table of fields, not {table!r}")
-    fields = {field.name: getattr(field.type, "__name__", str(field.type)) for field in dataclasses.fields(KINDS[kind]) if field.name != "name"}
-    missing = sorted(set(fields) - set(table))
-    unknown = sorted(set(table) - set(fields))
-    if missing or unknown:
-        raise RecordError(f"{name}: " + "; ".join([f"missing {', '.join(missing)}"] * bool(missing) + [f"unknown {', '.join(unknown)}"] * bool(unknown)))
-    values = {}
-    for field, kind_of in fields.items():
-        value = table[field]
-        if kind_of == "float" and isinstance(value, (int, float)) and not isinstance(value, bool):
-            value = float(value)
-            if not _on_grid(value):
-                raise RecordError(f"{name}: {field} = {value} is not on the {kit.grid()} um grid")
-        elif kind_of == "int" and isinstance(value, int) and not isinstance(value, bool):
-            pass
-        elif kind_of == "str" and isinstance(value, str):
-            pass
-        else:
-            raise RecordError(f"{name}: {field} = {value!r} is not a {kind_of}")
-        values[field] = value
+    values = typed_fields(KINDS[kind], name, table)
     for field, value in FIXED.get(kind, {}).items():
         if values[field] != value:
             raise RecordError(f"{name}: {field} = {values[field]!r}, but a {kind} record takes {field} = {value!r}")
     record = KINDS[kind](name=name, **values)
     record.check()
     return record
-
-
-def load(source=PRIMITIVES):
-    """Every record of a design file, by cell name. A missing, empty or garbled file fails."""
-    source = Path(source)
-    try:
-        text = source.read_text()
-    except OSError as error:
-        raise RecordError(f"{source}: cannot be read ({error.strerror})") from None
-    try:
-        tables = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{source}: not valid TOML ({error})") from None
-    if not tables:
-        raise RecordError(f"{source}: holds no records")
-    found = {}
-    for kind, sizes in tables.items():
-        if not isinstance(sizes, dict) or not sizes:
-            raise RecordError(f"{source}: {kind} holds no sizes")
-        for size, table in sizes.items():
-            record = make(kind, size, table)
-            found[record.name] = record
-        absent = [size for size in SIZES if size not in sizes]
-        if absent:
-            raise RecordError(f"{source}: {kind} lacks the sizes {', '.join(absent)}")
-    return found
