@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import pytest
@@ -38,6 +39,15 @@ def test_bad_run_raises(tmp_path, case, says):
 def test_missing_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SimError, match="not on the PATH"):
+        run(CASES / "runner_divider.sp", ["ratio"], tmp_path)
+
+
+def test_missing_stdbuf_raises(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").symlink_to(shutil.which("ngspice"))
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(SimError, match="stdbuf is not on the PATH"):
         run(CASES / "runner_divider.sp", ["ratio"], tmp_path)
 
 

@@ -40,6 +40,9 @@ def run(deck, figures, parent, lines=(), cells=()):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SimError("ngspice is not on the PATH")
+    stdbuf = shutil.which("stdbuf")
+    if stdbuf is None:
+        raise SimError("stdbuf is not on the PATH")
     spiceinit = kit.path(kit.SPICEINIT).read_text()
     deck = Path(deck)
     title, _, body = deck.read_text().partition("\n")
@@ -52,8 +55,10 @@ def run(deck, figures, parent, lines=(), cells=()):
     (folder / "deck.sp").write_text("\n".join([title, *lines, *includes, body]))
 
     # NGSPICE
+    # ngspice writes its notes to stderr at once but buffers stdout in blocks, so a note can land
+    # inside a line of the log. Line-buffered stdout, as signoff runs it, keeps lines whole.
     env = dict(os.environ, PDK=kit.KIT, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+    done = subprocess.run([stdbuf, "-oL", ngspice, "-b", "deck.sp"], cwd=folder, env=env, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = folder / "run.log"
     log.write_text(done.stdout)

@@ -1,0 +1,17 @@
+* ideal stand-ins for the OTA op bench: known supply sinks, loop offset +3 mV and Gm 10 uS
+* With ota_bias_ideal.spice (4 uA plus the 5 uA IBIAS) idd_loop_ua reads 7.0, idd_gain_ua 3.0,
+* idd_damping_ua 2.0, idd_bias_ua 9.0 and idd_total_ua 2 * 7 + 3 + 2 + 9 = 28.0.
+* The loop's output current 10u * (v(inp) - v(inn) - 3m) is zero at +3 mV, so offset_loop_mv
+* reads +3.00.
+.subckt ota_loop inp inn out vtail vcasn vcasp VDD VSS
+Isupply VDD VSS 7u
+Bout VSS out I = 10u * (v(inp, inn) - 3m)
+.ends
+
+.subckt ota_gain inp inn out vtail vcasn vcasp VDD VSS
+Isupply VDD VSS 3u
+.ends
+
+.subckt ota_damping inp inn out vtail vcasn vcasp VDD VSS
+Isupply VDD VSS 2u
+.ends
