@@ -40,6 +40,7 @@ netlists: $(STAMP)
 # SIGN-OFF AND TESTS
 signoff: $(STAMP) layouts netlists
 	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/ota.toml
 	$(SIGNOFF) run signoff/bandpass.toml
 
 # Own rule measurements, LU.b and the wide-line spaces, of every built layout.

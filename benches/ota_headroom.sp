@@ -2,7 +2,7 @@ Yanora OTA headroom bench: Vds - Vdsat of every device with inputs and outputs a
 
 .param ibias_ratio=1
 * nominal IBIAS of ota_bias
-.param ibias_nominal=5u
+.param ibias_nominal=1.5u
 
 * swing about VCM and its sign on each input and on the outputs
 .param swing=141m
@@ -15,7 +15,10 @@ Vcm cm 0 {vdd/2}
 
 * BIAS
 Ibias vdd ibias {ibias_nominal*ibias_ratio}
-Xbias ibias vcasn vcasp vdd 0 ota_bias
+Xbias ibias cm vcasn vcasp vdd 0 ota_bias
+* The operating point starts from these bias levels. Without them, gmin and source stepping failed
+* at the fast corner at 4 times IBIAS, and every node of the bias cell read nan.
+.nodeset v(ibias)=0.8 v(vcasn)={vdd/2+0.5} v(vcasp)={vdd-1.5}
 
 * OTAS
 Vinp inp cm {inp_sign*swing}

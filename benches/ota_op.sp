@@ -2,7 +2,7 @@ Yanora OTA op bench: supply current of each cell and input offset of the loop OT
 
 .param ibias_ratio=1
 * nominal IBIAS of ota_bias
-.param ibias_nominal=5u
+.param ibias_nominal=1.5u
 
 Vcm cm 0 {vdd/2}
 
@@ -16,7 +16,10 @@ Vdd_bias vdd_bias 0 {vdd}
 * IBIAS is drawn from the bias cell's own supply, so that supply's current counts it as the
 * filter does.
 Ibias vdd_bias ibias {ibias_nominal*ibias_ratio}
-Xbias ibias vcasn vcasp vdd_bias 0 ota_bias
+Xbias ibias cm vcasn vcasp vdd_bias 0 ota_bias
+* The operating point starts from these bias levels. Without them, gmin and source stepping failed
+* at the fast corner at 4 times IBIAS, and every node of the bias cell read nan.
+.nodeset v(ibias)=0.8 v(vcasn)={vdd/2+0.5} v(vcasp)={vdd-1.5}
 
 * LOOP OTA
 Vid id 0 0

@@ -2,14 +2,17 @@ Yanora OTA reach bench: Gm at 0.25x and 4x IBIAS against Gm at 1x
 
 .param ibias_ratio=1
 * nominal IBIAS of ota_bias
-.param ibias_nominal=5u
+.param ibias_nominal=1.5u
 
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd/2}
 
 * BIAS
 Ibias vdd ibias {ibias_nominal*ibias_ratio}
-Xbias ibias vcasn vcasp vdd 0 ota_bias
+Xbias ibias cm vcasn vcasp vdd 0 ota_bias
+* The operating point starts from these bias levels. Without them, gmin and source stepping failed
+* at the fast corner at 4 times IBIAS, and every node of the bias cell read nan.
+.nodeset v(ibias)=0.8 v(vcasn)={vdd/2+0.5} v(vcasp)={vdd-1.5}
 
 * GM
 * 1 V ac differential about VCM, outputs held at VCM by 0 V sources

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from itertools import product
@@ -6,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from yanora import records
 from yanora.sim import SimError, corner_lines, parse, run
 from yanora.sim.headroom import HeadroomError, headroom
 
@@ -15,6 +17,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 BIAS = CASES / "ota_bias_ideal.spice"
 NO_GAIN = CASES / "ota_no_gain.spice"
 TT = corner_lines("tt", 3.3, 27)
+IBIAS_UA = records.load_ota()["ota_bias"].ibias
 
 
 def cos2(degrees):
@@ -124,11 +127,12 @@ def test_hd3_just_below_the_fundamental_floor_raises(tmp_path):
 OP_FIGURES = ["idd_loop_ua", "idd_gain_ua", "idd_damping_ua", "idd_bias_ua", "idd_total_ua", "offset_loop_mv"]
 
 
+# The bias stand-in draws 4 uA, and the bench's IBIAS comes on top.
 @pytest.mark.parametrize("standins, expected", [
-    ("ota_op_plus.spice", {"idd_loop_ua": 7.0, "idd_gain_ua": 3.0, "idd_damping_ua": 2.0, "idd_bias_ua": 9.0,
-                           "idd_total_ua": 28.0, "offset_loop_mv": 3.0}),
-    ("ota_op_minus.spice", {"idd_loop_ua": 6.0, "idd_gain_ua": 2.5, "idd_damping_ua": 1.5, "idd_bias_ua": 9.0,
-                            "idd_total_ua": 25.0, "offset_loop_mv": -3.0}),
+    ("ota_op_plus.spice", {"idd_loop_ua": 7.0, "idd_gain_ua": 3.0, "idd_damping_ua": 2.0, "idd_bias_ua": 4.0 + IBIAS_UA,
+                           "idd_total_ua": 2 * 7.0 + 3.0 + 2.0 + 4.0 + IBIAS_UA, "offset_loop_mv": 3.0}),
+    ("ota_op_minus.spice", {"idd_loop_ua": 6.0, "idd_gain_ua": 2.5, "idd_damping_ua": 1.5, "idd_bias_ua": 4.0 + IBIAS_UA,
+                            "idd_total_ua": 2 * 6.0 + 2.5 + 1.5 + 4.0 + IBIAS_UA, "offset_loop_mv": -3.0}),
 ])
 def test_op_of_ideal_standins(tmp_path, standins, expected):
     figures = run(BENCHES / "ota_op.sp", OP_FIGURES, tmp_path, TT, [BIAS, CASES / standins])
@@ -160,11 +164,14 @@ def test_headroom_of_kit_devices_matches_hand(tmp_path):
     done = headroom_run(tmp_path / "bench", "ota_headroom_devices.spice")
     assert done.returncode == 0, done.stderr
     figures = parse(done.stdout, HEADROOM_FIGURES, "post")
-    hand = run(CASES / "ota_headroom_by_hand.sp", ["loop_mv", "gain_mv", "damping_mv", "bias_mv"], tmp_path / "hand", TT)
+    hand = run(CASES / "ota_headroom_by_hand.sp", ["loop_mv", "gain_mv", "damping_mv", "bias_mv"], tmp_path / "hand",
+               TT + [f".param ibias_nominal={IBIAS_UA:g}u"])
+    # The bench's .nodeset starts Newton elsewhere than the hand deck, and the two stop within ngspice's
+    # tolerance of each other, some tens of uV apart.
     for name in ("loop", "gain", "damping", "bias"):
         print(f"headroom_{name}_mv {figures[f'headroom_{name}_mv']:.3f}, by hand {hand[f'{name}_mv']:.3f}")
-        assert figures[f"headroom_{name}_mv"] == pytest.approx(hand[f"{name}_mv"], abs=0.01)
-    assert figures["headroom_mv"] == pytest.approx(min(hand.values()), abs=0.01)
+        assert figures[f"headroom_{name}_mv"] == pytest.approx(hand[f"{name}_mv"], abs=0.1)
+    assert figures["headroom_mv"] == pytest.approx(min(hand.values()), abs=0.1)
 
 
 def test_headroom_of_an_instance_without_device_fails(tmp_path):
@@ -312,3 +319,10 @@ def test_post_script_without_a_log_fails():
     done = post(None, env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_benches_feed_the_nominal_ibias_of_the_bias_cell():
+    ibias = records.load_ota()["ota_bias"].ibias
+    for deck in sorted(BENCHES.glob("ota_*.sp")):
+        found = re.findall(r"^\.param ibias_nominal=(\S+)u$", deck.read_text(), re.M)
+        assert [float(value) for value in found] == [ibias], deck.name

@@ -28,10 +28,12 @@ SYMMETRIC = "inp inn out vtail vcasn vcasp VDD VSS", {
     "Xload_b": ("load", "pb pm vcasp VDD"),
     "Xsink": ("sink", "pm out VSS"),
 }
-BIAS = "ibias vcasn vcasp VDD VSS", {
+BIAS = "ibias vcm vcasn vcasp VDD VSS", {
     "Xreference": ("reference", "ibias np VSS"),
     "Xfeed": ("feed", "np vcasn VDD"),
-    "Xstack": ("stack", "vcasn nx vcasn nx nx VSS VSS"),
+    "Xreplica": ("replica", "VDD VDD vcm vcm sr sr VSS"),
+    "Xreplica_tail": ("replica_tail", "sr sr ibias ibias VSS VSS VSS"),
+    "Xlevel": ("level", "vcasn vcasn vcasn vcasn sr sr VSS"),
     "Xcopy": ("copy", "ibias vcasp VSS"),
     "Xdiode": ("diode", "vcasp vcasp VDD"),
 }

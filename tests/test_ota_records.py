@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import tomllib
 
 import pytest
@@ -23,9 +24,14 @@ def test_design_file_loads_every_cell():
     for name, cell in cells.items():
         assert list(cell.parts) == list(records.PARTS[cell.kind])
         assert all(record.name == f"{name}_{part}" for part, record in cell.parts.items())
-    assert cells["ota_bias"].ibias == 5.0
+    assert cells["ota_bias"].ibias == 1.5
     assert cells["ota_gain"].parts["load"].divide == 10
-    assert cells["ota_damping"].parts["tail"].w == 1.8
+
+    # gain and damping are one kind that differs in the tail width alone
+    gain, damping = cells["ota_gain"].parts, cells["ota_damping"].parts
+    differ = [part for part in gain if dataclasses.replace(gain[part], name="") != dataclasses.replace(damping[part], name="")]
+    assert differ == ["tail"]
+    assert gain["tail"].w != damping["tail"].w
 
 
 def test_primitive_load_stays_primitive_only():
@@ -78,7 +84,7 @@ def test_bad_cell_fails(cell, change, message):
     ("ota_bias", lambda table: table.update(ibias=0.001), None),
     ("ota_bias", lambda table: table.update(ibias=0), "ota_bias: ibias = 0.0 must be above 0"),
     ("ota_bias", lambda table: table["feed"].update(fingers=3), "ota_bias_feed: fingers = 3 must be even"),
-    ("ota_bias", lambda table: table["stack"].update(dummies=0), "ota_bias_stack: dummies = 0 is below the minimum 1"),
+    ("ota_bias", lambda table: table["level"].update(dummies=0), "ota_bias_level: dummies = 0 is below the minimum 1"),
 ])
 def test_limits_that_a_cell_adds(cell, change, message):
     table = edited(cell, change)

@@ -1,10 +1,11 @@
 Yanora headroom by hand: each device of ota_headroom_devices.spice alone at its least point
 
-* Each input and out sit at vdd/2 +- 141 mV, and the bias diode carries the nominal 5 uA.
+* Each input and out sit at vdd/2 +- 141 mV, and the bias diode carries the bench's nominal IBIAS,
+* which the test gives as ibias_nominal.
 Vdd vdd 0 {vdd}
 Vlow low 0 {vdd/2 - 141m}
 Vhigh high 0 {vdd/2 + 141m}
-Ibias vdd bias 5u
+Ibias vdd bias {ibias_nominal}
 
 XMloop low high 0 0 sg13_hv_nmos w=1u l=1u ng=1
 XMgain low high 0 0 sg13_hv_nmos w=4u l=0.5u ng=1

@@ -18,7 +18,7 @@ XM1 out inn VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1
 XM1 out inp VDD VDD sg13_hv_pmos w=2u l=1u ng=1
 .ends
 
-.subckt ota_bias ibias vcasn vcasp VDD VSS
+.subckt ota_bias ibias vcm vcasn vcasp VDD VSS
 XM1 ibias ibias VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 Vcasn vcasn VSS 1.2
 Vcasp VDD vcasp 1.2

@@ -7,7 +7,7 @@ Vcm vcm 0 {vdd/2}
 Ibias vdd ibias {ibias*1u}
 Vsupply vdd vdd_cells 0
 
-Xbias ibias vcasn vcasp vdd_cells 0 ota_bias
+Xbias ibias vcm vcasn vcasp vdd_cells 0 ota_bias
 Xloop vcm out_loop out_loop ibias vcasn vcasp vdd_cells 0 ota_loop
 Xgain vcm out_gain out_gain ibias vcasn vcasp vdd_cells 0 ota_gain
 Xdamping vcm out_damping out_damping ibias vcasn vcasp vdd_cells 0 ota_damping

@@ -1,6 +1,6 @@
 * ideal stand-ins for the OTA reach bench whose Gm goes as a power of the bias current
-* v(vtail) / 0.5 V is the bias ratio that ota_bias_ideal.spice gives, and Gm is its power times
-* the nominal Gm: I^0.5 on loop, I^0.25 on gain and I^1 on damping.
+* ota_bias_ideal.spice makes v(vtail) proportional to IBIAS, and Gm goes as a power of v(vtail),
+* so the ratios do not depend on the nominal IBIAS: I^0.5 on loop, I^0.25 on gain and I^1 on damping.
 * reach_up_loop reads 2.0 and reach_down_loop 0.5.
 * reach_up_gain reads 4^0.25 = 1.41421 and reach_down_gain 0.25^0.25 = 0.707107.
 * reach_up_damping reads 4.0 and reach_down_damping 0.25.

@@ -29,10 +29,12 @@ PARTS = {
     },
     "bias": {
         "reference": ("mirror_simple",),
-        "copy": ("mirror_simple",),
         "feed": ("mirror_simple_pmos",),
+        "replica": PAIRS,
+        "replica_tail": ("pair_interdigitated",),
+        "level": ("pair_interdigitated",),
+        "copy": ("mirror_simple",),
         "diode": ("mirror_simple_pmos",),
-        "stack": ("pair_interdigitated",),
     },
 }
 
