@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was read against the specification in two reviews. The first gave findings R1 to R8. The second, a later reading of the plan, gave cases S1 to S4. This table keeps, for each, the failing case, its severity, what was done, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row says so, and the open item stands in ``signoff/pending``.
+The plan was read against the specification in two reviews. The first gave findings R1 to R8. The second, a later reading of the plan, gave cases S1 to S4. A third look at the OTA and a fourth review of it changed the OTA budgets, and the last section names the row that covers each of their cases. This table keeps, for each, the failing case, its severity, what was done, and the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row says so, and the open item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - Headroom was budgeted at nominal bias. At the trimmed slow corner the tails leave saturation and f0 stalls below 0.995 MHz.
      - high
      - One degeneration resistor between split sources with a tail half under each side, so the resistor carries no DC. 100 mV of headroom held at 2.5 times IBIAS at slow and at slow and cold.
-     - Later: headroom_mv printed by the ``tune`` bench and held as a goal, the tune bench at slow, and the slow and cold crossing.
+     - The OTA row ota:spec:headroom (``signoff/ota.toml``): the least Vds − Vdsat over every device of the three OTA cells and the bias cell, with each input and the output at VCM ± 141 mV in all eight combinations and the cascode biases from ota_bias, at least 100 mV at 4× IBIAS at every corner (108.5 mV at slow on the schematic). The budget now stands at 4×, the top of the trim range, rather than 2.5×. Later: headroom_mv of the ``tune`` bench at its final bias, and the slow and cold crossing (pending row yanora:study:crossings).
    * - R4
      - With gm5 set to ω0·C/10 the realised Q is about 9.5, and halving gm5's tail gives Q 11.2 to 11.4, inside the 11.5 limit, so the planted fault is not caught.
      - medium
@@ -39,12 +39,12 @@ First review
      - Output conductance was charged to Q alone and stated at nominal bias, while gain follows Q and the conductance grows faster than Gm under trim, so gain_trimmed reads −1.06 dB to −1.62 dB at slow.
      - medium
      - One combined budget, the output conductance at vo and vm at most 5% of gm5, held at the slow corner's trimmed bias at 85 °C.
-     - Later: the q_trimmed and gain_trimmed rows at slow, and an ``.ac`` of the OTA output admittance at twice the tail current, compared at one point with a hand value.
+     - The OTA rows gout_loop, gout_gain and gout_damping (at most 15 nS at 2.5× IBIAS) and gout_loop_top, gout_gain_top and gout_damping_top (at most 20 nS at 4×), held at every corner by the ``.ac`` of each OTA's output admittance in ``benches/ota_ac.sp``. At slow and 4× the four OTAs add to 65 nS at vo and vm on the schematic, 3.4% of gm5 there. The bench's arithmetic is held against a known resistor in ``tests/test_ota_benches.py``. Later: the q_trimmed and gain_trimmed rows at slow.
    * - R6
      - A ±8% Gm budget with ±10% MIM puts the fast corner on the 1.2 MHz limit.
      - medium
      - Gm budget +6% at fast and −8% at slow, f0 at tt after extraction between 0.98 MHz and 0.99 MHz, and a penalty in the search for an f0 margin under 3% at fast.
-     - Later: the f0 row at fast after extraction, and a hand check of the fast f0 against Gm/C from the OTA ``.ac`` and the MIM corner, within 1%.
+     - The OTA row gm_loop: the loop OTA's Gm at nominal bias inside a window 1.18 from end to end (14.63 µS to 17.26 µS about 15.90 µS at tt) at every corner, which centres the tt f0 at 0.975 MHz with 2% to both ends of the f0 row (doc/ota.rst). The plan's budget is now the ratio of 1.18 with a centred f0, not +6% and −8%. Later: the f0 row at fast after extraction, and a hand check of the fast f0 against Gm/C from the OTA ``.ac`` and the MIM corner, within 1%.
    * - R7
      - At Q = 10 and θp of 0.3°, a reversed, doubled or missing θp still lands within 20% of the fitted Q, so the τQ and hysteresis proofs cannot fail.
      - medium
@@ -74,7 +74,7 @@ The second review worked its cases from the plan alone. The filter is not built 
      - The ``thd`` bench runs only at nominal bias. At the fast corner on its budget, trimming to 1.0 MHz takes IBIAS down to about 0.61 of nominal while the input stays at 141 mV peak, so the third-order error rises 2.2 to 2.8 times. A filter that reads 0.5% at nominal bias reads 1.1% to 1.4% at 1 MHz and still passes every row.
      - medium
      - The ``thd`` bench will measure at nominal bias and at the bias that gives 1.0 MHz, and print the larger as thd_pct. The sizing search will hold both.
-     - Not built yet. Pending rows bandpass:spec:thd, bandpass:spec:thd_mc and yanora:sizing:optuna carry the rule.
+     - On the OTA cells, the rows hd3_loop, hd3_gain and hd3_damping hold HD3 at 141 mV peak at 0.5× and 1× IBIAS at every corner, and theta_loop_fast holds the excess phase at the fast corner from 0.5× to 1×. On the filter, not built yet: pending rows bandpass:spec:thd, bandpass:spec:thd_mc and yanora:sizing:optuna carry the rule.
    * - S2
      - OUT is the resonator node, so any load capacitance adds to C7. A 0.5 pF load lowers f0 by 1/√1.25 and raises Q by 1.118, which puts the slow corner at 0.73 MHz, beyond the 2.5 times trim range, and Q at 11.5.
      - medium
@@ -90,3 +90,37 @@ The second review worked its cases from the plan alone. The filter is not built 
      - medium
      - None needed under signoff, which sets ``.option seed`` for each sample, and under a fixed seed the re-read draws the same mismatch again (see the mismatch-across-reset study). Our own Monte Carlo runs must set a seed for each sample in the same way. The ``tune`` bench will carry the repeat check.
      - The mismatch-across-reset study (``benches/study/mismatch_reset.sp``). Later: the tune bench's own check that returning to the first bias repeats the first f0, on pending row bandpass:spec:tuning_mc.
+
+Third and fourth reviews: the OTA budgets
+-----------------------------------------
+
+The third look at the OTA and a review of it, both outside the project, changed the OTA budgets. Each case is now a row of ``signoff/ota.toml``, held on the schematics at the corners and biases below and pending as ``ota:spec:ROW`` until the layouts are extracted. The figures are in doc/ota.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - ID
+     - Failing case
+     - Row that covers it
+   * - Lead
+     - A lead capacitor that overshoots gave 0.67° of lead, which lowers Q as a lag raises it, and passed a budget written as a lag of at most 0.15°.
+     - theta_loop, theta_loop_slow and theta_loop_fast hold the loop OTA's excess phase between −0.15° and +0.15°, both ways.
+   * - Reach
+     - The reach was held in both directions at every corner, though slow only trims up and fast only trims down.
+     - reach_up (at least 1.25 at tt), reach_up_slow (at least 1.30 at slow) and reach_down (at most 0.80 at tt and fast). The other direction of each extreme corner is printed by the stretch rows reach_up_fast and reach_down_slow.
+   * - U1
+     - The 1:K mirrors of the look matched too poorly: σ(gm4/gm5) of about 9%.
+     - match_gain (σ of gm4/gm5 at most 2.5%) and match_loop (σ of the loop Gm over gm5 at most 3%), 30 samples at tt, with all cells side by side in one bench.
+   * - U2
+     - The ratio of the look's mirrors moved −7.9% to +7.3% over corners and bias, and with gm5's tails halved Q rose only to 11.04 to 11.63.
+     - track_loop (loop over damping within ±5% of its tt value) and track_gain (gain over damping within ±2%) from 0.5× to 4× at every corner. The stretch row halved_tail prints the damping Gm with its tails halved over its nominal Gm at each corner.
+   * - U3
+     - Over 0.5× to 4× at every corner the loop OTA's phase spans more than the ±0.15° window.
+     - The window is held at each corner over the bias that it trims to: theta_loop at 1× at every corner, theta_loop_slow from 1× to 4× at slow, and theta_loop_fast from 0.5× to 1× at fast.
+   * - U4
+     - The output conductance was held at 2.5×, while slow trims to 3.6× to 4×.
+     - gout_loop_top, gout_gain_top and gout_damping_top hold every OTA, the small ones included, to 20 nS at 4×.
+   * - U5
+     - The headroom row swung only the output, while an input at VCM ± 141 mV takes about 120 mV off the pair's margin.
+     - headroom swings each input and the output to VCM ± 141 mV in all eight combinations, with the cascode biases from ota_bias.

@@ -156,7 +156,7 @@ def test_divide_load_is_drawn_with_its_island_counts(tmp_path):
     from yanora.checks import structure
 
     load = records.load_ota()["ota_gain"].parts["load"]
-    done = run_klayout(ROOT / "tests/cases/ota_parts.py", tmp_path, out=tmp_path, cells=load.name)
+    done = run_klayout(ROOT / "yanora/layout/build.py", tmp_path, out=tmp_path, parts=load.name)
     assert done.returncode == 0, done.stdout + done.stderr
     found = structure.inspect(tmp_path / f"{load.name}.gds", load.name)
     assert found.findings == []
@@ -172,6 +172,6 @@ def test_divide_load_is_drawn_with_its_island_counts(tmp_path):
 
 
 def test_unknown_part_is_not_drawn(tmp_path):
-    done = run_klayout(ROOT / "tests/cases/ota_parts.py", tmp_path, out=tmp_path, cells="ota_gain_nothing")
+    done = run_klayout(ROOT / "yanora/layout/build.py", tmp_path, out=tmp_path, parts="ota_gain_nothing")
     assert done.returncode == 1
-    assert "no OTA part ota_gain_nothing" in done.stdout + done.stderr
+    assert "no record for ota_gain_nothing" in done.stdout + done.stderr

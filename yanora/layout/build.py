@@ -12,6 +12,13 @@ def main():
     folder = Path(globals().get("out", "build/gds"))
     wanted = [name for name in globals().get("cells", "").split(",") if name]
     found = records.load()
+
+    # OTA parts are drawn only when named, so that the default build holds the primitives that signoff lists.
+    parts = [name for name in globals().get("parts", "").split(",") if name]
+    if parts:
+        found = {record.name: record for cell in records.load_ota().values() for record in cell.parts.values()}
+        wanted = parts
+
     unknown = [name for name in wanted if name not in found]
     if unknown:
         raise records.RecordError(f"no record for {', '.join(unknown)}")

@@ -18,7 +18,16 @@ Each primitive is a function of a sizing record in `design/`. The same record dr
 | pair_common_centroid (NMOS) | small, medium, large | da, db, ga, gb, sa, sb, VSS |
 | cap_array (MIM, A and B) | small, medium, large | a, b, c |
 
-The pairs have split sources, because the OTA puts its degeneration resistor between sa and sb. mirror_cascoded is a wide-swing cascode whose cascode gates take the bias on vcas, and iin is both its input and the gate of its mirror devices. cap_array holds two matched MIM capacitors whose top plates are a and b and whose shared bottom plate is c. The filter and its OTA cells are not built yet. `signoff/pending` lists every row, cell and fault of the specification that is still open.
+The OTA cells are built from these primitives at transistor level and held on their schematics to the design's budgets in `signoff/ota.toml` (doc/ota.rst).
+
+| Cell | Role | Pins |
+|---|---|---|
+| ota_loop | gm2 and gm3 | inp, inn, out, vtail, vcasn, vcasp, VDD, VSS |
+| ota_gain | gm4 | as ota_loop |
+| ota_damping | gm5 | as ota_loop |
+| ota_bias | IBIAS (1.5 µA nominal) into the tail and cascode biases | ibias, vcm, vcasn, vcasp, VDD, VSS |
+
+The pairs have split sources, because the OTA puts its degeneration resistor between sa and sb. mirror_cascoded is a wide-swing cascode whose cascode gates take the bias on vcas, and iin is both its input and the gate of its mirror devices. cap_array holds two matched MIM capacitors whose top plates are a and b and whose shared bottom plate is c. The OTA layouts and the filter are not built yet. `signoff/pending` lists every row, cell and fault of the specification that is still open.
 
 Three own checks stand beside signoff, each run as `python3 -m yanora.checks.NAME`:
 
@@ -44,7 +53,7 @@ Three own checks stand beside signoff, each run as `python3 -m yanora.checks.NAM
 
 ## Commands
 
-    make          # sets up .venv on first use, builds every layout and netlist, and runs both signoff configurations
+    make          # sets up .venv on first use, builds every layout and netlist, and runs the three signoff configurations (primitives, ota, bandpass)
     make check    # the test command: make, then the own rule measurements and pytest, then prints signoff/pending
 
 These two commands are all that a new user runs. On first use `make` creates `.venv` with `python3 -m venv` and installs the project into it with `pip install -e ".[test]"`, which fetches the Python packages from PyPI. It installs again whenever `pyproject.toml` is newer than `.venv/installed.stamp`. Every Python step then runs in `.venv`, while the layouts are drawn by KLayout's own Python.
