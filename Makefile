@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 # Commands that signoff starts (fault checks) say python3, so the venv goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv layouts netlists signoff rules test check pending klayout-race
+.PHONY: all venv layouts netlists signoff rules test check pending klayout-race study
 
 all: signoff
 
@@ -57,6 +57,14 @@ pending:
 check: signoff rules test pending
 
 # STUDIES
+# Outside CI: THD curves of the OTA cells and the degeneration trade-off of the loop OTA, written to doc/data.
+# JOBS ngspice runs at once, one thread each.
+JOBS ?= 2
+
+study: $(STAMP)
+	$(PYTHON) -m yanora.study.ota_thd --jobs $(JOBS)
+	$(PYTHON) -m yanora.study.ota_tradeoff --jobs $(JOBS)
+
 # Outside CI: eight layout builds at once, five rounds, with a temp folder each and then with the shared one.
 klayout-race:
 	benches/study/klayout_race.sh own 8 5
