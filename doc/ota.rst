@@ -1,0 +1,447 @@
+OTA cells
+=========
+
+The filter uses four transconductors and one bias cell. ``ota_loop`` is gm2 and gm3, ``ota_gain`` is gm4, ``ota_damping`` is gm5, and ``ota_bias`` turns IBIAS into the tail and cascode bias voltages of all four. Each cell is a SPICE template in ``yanora/templates/`` whose sizes come from ``design/ota.toml``, and every part of it is the subcircuit of a primitive record, so the layout of a later step can draw the same circuit from the same records. ``cells/ota_*.spice`` are written by ``python -m yanora.netlist`` and must not be edited.
+
+Design
+------
+
+Loop OTA
+~~~~~~~~
+
+The loop OTA is an ``sg13_hv_nmos`` pair with split sources and one ``rppd`` degeneration resistor between them. A tail half sits under each source, so the resistor carries only the signal current and costs no headroom when IBIAS is raised for tuning. NMOS cascodes sit above the pair, and a wide-swing cascoded PMOS mirror is the load. The output is the drain of side b's cascode.
+
+- The degeneration puts the pair at gm·R of 1.50 (1.84 with the body transconductance, because the sources sit about 0.76 V above the substrate). See the trade-off below. Less degeneration gives more tuning reach and a wider Gm spread over the corners, and more gives the reverse. The chosen point meets both budgets with about 0.4% and 1% to spare.
+- The NMOS cascodes set the output conductance. Without them a drain step on one side moves the current of the other side through the resistor.
+- The pair and the cascode nodes lag. The tails are wide (59.6 µm a side), and the capacitance that they put on the sources leads, which pulls the excess phase back into the ±0.15° window over each corner's trim range. No capacitor is added.
+- The load mirror is small (1 µm by 0.5 µm a device), because the lag at its node grows with its gate area. This sets the loop OTA's offset (see the weaknesses below).
+
+Gain and damping OTAs
+~~~~~~~~~~~~~~~~~~~~~
+
+gm4 and gm5 are a tenth of the loop Gm. They use the loop OTA's pair, resistor, tails and cascodes, so that Gm follows the loop OTA over corners and bias, and divide the output current by ten. Each cascode drain goes into the diode of a cascoded PMOS mirror of ten units, whose output is one unit (``divide = 10`` in the record). Side a's tenth goes to the output. Side b's tenth goes through the NMOS sink, a 1:1 mirror, and is taken from the output.
+
+- The divider units (1 µm by 4 µm) run at about the current density of the loop OTA's load devices (80% of it), because both take their cascode gate from one vcasp. The diode and the output of each divider then see the same Vds, and the ratio holds over bias.
+- The units are large enough that the ratio of gm4 to gm5 matches to 2% sigma over 30 samples. Larger units lag more, and the small OTAs lag 4.8° to 6.2° at nominal bias.
+- The sink (1 µm by 6 µm) sets most of the output conductance of the small OTAs. A longer sink lowers it and adds lag at the sink's diode.
+- ``ota_gain`` and ``ota_damping`` differ in the tail finger width alone (7.45 µm against 7.38 µm). gm5 is sized so that gm5 plus the output conductance at vo and vm, less ω0·C·sin θp, equals gm4. At tt and nominal bias the four output conductances add to 27.4 nS, and the loop's lag (2 × 0.041°) gives ω0·C·sin θp = 22.7 nS with ω0·C equal to the loop Gm, so gm5 is sized 0.3% below gm4. The signoff run reads 0.22% at tt.
+
+Bias cell
+~~~~~~~~~
+
+IBIAS flows into two NMOS diodes in parallel (the reference and the copy), each a quarter of a tail side, and their gate line is the tail gate of every OTA. Each tail side therefore carries twice IBIAS, 3.0 µA at the nominal 1.5 µA.
+
+- vcasp comes from two long PMOS diodes in parallel (0.6 µm by 9.12 µm each) that the copy pulls on. It splits the load mirror's Vsg between the mirror and its cascode, and it follows the current, so the PMOS side keeps its margin from 1× to 4×.
+- vcasn must follow VCM, because the pair's sources do. A quarter-size replica of the pair sits at VCM on a quarter-size replica of a tail pair, so its source node follows the pair's sources over corners and bias. The feed mirror pushes the reference's current through two long level diodes from vcasn down to that node, which holds vcasn a level step above the pair's sources. At tt and nominal bias vcasn is 1.975 V and vcasp 2.027 V (2.125 V and 2.402 V at fast, 1.836 V and 1.656 V at slow), from an operating point of ``tests/cases/ota_op.sp``.
+- The benches start the operating point from ``.nodeset`` values of ibias, vcasn and vcasp. Without them, gmin and source stepping failed at the fast corner at 4× IBIAS and every node of the bias cell read nan.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Cell
+     - Pins, in order
+     - Notes
+   * - ota_loop
+     - inp inn out vtail vcasn vcasp VDD VSS
+     - A positive inp − inn sources current out of out. vtail goes to ota_bias's ibias, and vcasn and vcasp to ota_bias's.
+   * - ota_gain, ota_damping
+     - inp inn out vtail vcasn vcasp VDD VSS
+     - The same pins and sense as ota_loop, at a tenth of its Gm.
+   * - ota_bias
+     - ibias vcm vcasn vcasp VDD VSS
+     - IBIAS flows into ibias (nominal 1.5 µA, tuned from 0.25× to 4×). vcm is the filter's VCM and draws only gate current.
+   * - ota_damping_tail_halved
+     - as ota_damping
+     - A study copy of ota_damping with half the tail finger width, for the printed ratio of the gm5_tail_halved fault. It is no part of the filter.
+
+Device sizes
+------------
+
+w and l are one finger's width and the length in µm. Every island ends on its own source, and every matched row has a dummy island at each end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 22 10 10 24
+
+   * - Cell
+     - Part
+     - Primitive
+     - w
+     - l
+     - Fingers and islands
+   * - ota_loop
+     - pair
+     - pair_interdigitated
+     - 3.35
+     - 1.15
+     - 2 fingers, 1 island a side
+   * - ota_loop
+     - degeneration
+     - rppd_segment
+     - 0.5
+     - 10.575
+     - 12 stripes in series, 66.1 kΩ at tt and 27 °C
+   * - ota_loop
+     - tail
+     - pair_interdigitated
+     - 7.45
+     - 1.6
+     - 8 fingers, 1 island a side
+   * - ota_loop
+     - cascode
+     - pair_interdigitated
+     - 1.25
+     - 0.5
+     - 2 fingers, 1 island a side
+   * - ota_loop
+     - load
+     - mirror_cascoded
+     - 0.5 (cascode 3.25)
+     - 0.5 (cascode 0.7)
+     - 2 fingers, 1:1
+   * - ota_gain, ota_damping
+     - pair, degeneration, cascode
+     - as ota_loop
+     -
+     -
+     -
+   * - ota_gain, ota_damping
+     - tail
+     - pair_interdigitated
+     - 7.45 and 7.38
+     - 1.6
+     - 8 fingers, 1 island a side
+   * - ota_gain, ota_damping
+     - load (twice)
+     - mirror_cascoded
+     - 0.5 (cascode 0.5)
+     - 4.0 (cascode 0.8)
+     - 2 fingers, 10 input islands, 1 output island
+   * - ota_gain, ota_damping
+     - sink
+     - mirror_simple (NMOS)
+     - 0.5
+     - 6.0
+     - 2 fingers, 1:1
+   * - ota_bias
+     - reference, copy
+     - mirror_simple (NMOS)
+     - 7.45
+     - 1.6
+     - 2 fingers, 1:1
+   * - ota_bias
+     - feed
+     - mirror_simple_pmos
+     - 1.0
+     - 2.0
+     - 2 fingers, 1:1
+   * - ota_bias
+     - replica
+     - pair_interdigitated
+     - 0.84
+     - 1.15
+     - 2 fingers, both sides at VCM
+   * - ota_bias
+     - replica_tail
+     - pair_interdigitated
+     - 7.45
+     - 1.6
+     - 2 fingers, both sides on the replica's sources
+   * - ota_bias
+     - level
+     - pair_interdigitated
+     - 0.325
+     - 7.6
+     - 2 fingers, both sides as diodes
+   * - ota_bias
+     - diode
+     - mirror_simple_pmos
+     - 0.3
+     - 9.12
+     - 2 fingers, both devices as diodes
+
+The degeneration resistance is the rppd model's DC value of the twelve stripes with their heads.
+
+Budgets
+-------
+
+``signoff/ota.toml`` holds one row for each budget of the plan, at the corners and biases where the budget is stated. The figures below are the worst of each row from ``signoff run signoff/ota.toml`` on the schematics (RUN_NOTE). Every binding row is met on the schematic, and the stretch row offset_loop misses. Each binding row stays pending as ``ota:spec:ROW`` until the OTA layouts are drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 18 12 18
+
+   * - Row
+     - Budget
+     - Limit
+     - Worst
+     - Where
+   * - gm_loop
+     - Gm of the loop OTA at 1 MHz, nominal bias
+     - ≥ 14.63 and ≤ 17.26
+     - 14.68 uS
+     - slow 1×
+   * - theta_loop
+     - Excess phase of the loop OTA at 1 MHz, nominal bias
+     - ≥ -0.15 and ≤ 0.15
+     - 0.06953 deg
+     - slow 1×
+   * - theta_loop_slow
+     - Excess phase of the loop OTA at 1 MHz over the bias that the slow corner trims to
+     - ≥ -0.15 and ≤ 0.15
+     - -0.1104 deg
+     - slow 4×
+   * - theta_loop_fast
+     - Excess phase of the loop OTA at 1 MHz over the bias that the fast corner trims to
+     - ≥ -0.15 and ≤ 0.15
+     - 0.1243 deg
+     - fast 0.5×
+   * - theta_gain
+     - Excess phase of the gain OTA at 1 MHz, nominal bias
+     - ≥ -8 and ≤ 8
+     - 6.167 deg
+     - slow 1×
+   * - theta_damping
+     - Excess phase of the damping OTA at 1 MHz, nominal bias
+     - ≥ -8 and ≤ 8
+     - 6.201 deg
+     - slow 1×
+   * - gout_loop
+     - Output conductance of the loop OTA, inputs at VCM
+     - ≤ 15
+     - 11.4 nS
+     - slow 2.5×
+   * - gout_loop_top
+     - Output conductance of the loop OTA at the top of the trim range, inputs at VCM
+     - ≤ 20
+     - 16.56 nS
+     - slow 4×
+   * - gout_gain
+     - Output conductance of the gain OTA, inputs at VCM
+     - ≤ 15
+     - 13.19 nS
+     - fast 2.5×
+   * - gout_gain_top
+     - Output conductance of the gain OTA at the top of the trim range, inputs at VCM
+     - ≤ 20
+     - 17.88 nS
+     - fast 4×
+   * - gout_damping
+     - Output conductance of the damping OTA, inputs at VCM
+     - ≤ 15
+     - 13.11 nS
+     - fast 2.5×
+   * - gout_damping_top
+     - Output conductance of the damping OTA at the top of the trim range, inputs at VCM
+     - ≤ 20
+     - 17.77 nS
+     - fast 4×
+   * - track_loop
+     - Gm of the loop OTA over Gm of the damping OTA
+     - ≥ 9.53 and ≤ 10.53
+     - 10.16
+     - slow 0.5×
+   * - track_gain
+     - Gm of the gain OTA over Gm of the damping OTA
+     - ≥ 0.982 and ≤ 1.022
+     - 1.004
+     - slow 0.5×
+   * - match_gain
+     - Mismatch of the gain OTA's Gm over the damping OTA's, sigma over mean
+     - ≤ 0.025
+     - 0.01977
+     - tt 1×, 30 samples
+   * - match_loop
+     - Mismatch of the loop OTA's Gm over the damping OTA's, sigma over mean
+     - ≤ 0.03
+     - 0.01856
+     - tt 1×, 30 samples
+   * - reach_up
+     - Gm of the loop OTA at 4 times nominal IBIAS over Gm at nominal
+     - ≥ 1.25
+     - 1.285
+     - tt
+   * - reach_up_slow
+     - Gm of the loop OTA at 4 times nominal IBIAS over Gm at nominal, at the corner that trims up
+     - ≥ 1.3
+     - 1.314
+     - slow
+   * - reach_down
+     - Gm of the loop OTA at a quarter of nominal IBIAS over Gm at nominal
+     - ≤ 0.8
+     - 0.662
+     - fast
+   * - reach_up_fast
+     - Gm of the loop OTA at 4 times nominal IBIAS over Gm at nominal, at the corner that trims down
+     - no limit
+     - 1.256
+     - fast
+   * - reach_down_slow
+     - Gm of the loop OTA at a quarter of nominal IBIAS over Gm at nominal, at the corner that trims up
+     - no limit
+     - 0.598
+     - slow
+   * - hd3_loop
+     - HD3 of the loop OTA's output current at 141 mV peak input
+     - ≤ 1.5
+     - 1.038 %
+     - fast 0.5×
+   * - hd3_gain
+     - HD3 of the gain OTA's output current at 141 mV peak input
+     - ≤ 5
+     - 1.369 %
+     - fast 0.5×
+   * - hd3_damping
+     - HD3 of the damping OTA's output current at 141 mV peak input
+     - ≤ 5
+     - 1.398 %
+     - fast 0.5×
+   * - headroom
+     - Least Vds - Vdsat over every device of the OTA cells and the bias cell
+     - ≥ 100
+     - 108.5 mV
+     - slow 4×
+   * - supply
+     - Supply current of the filter's OTAs and bias cell with IBIAS, at 3.3 V and nominal bias
+     - ≤ 50
+     - 30.67 uA
+     - fast 1×, 3.3 V
+   * - supply_loop
+     - Supply current of one loop OTA at 3.3 V and nominal bias
+     - ≤ 9
+     - 6.163 uA
+     - fast 1×, 3.3 V
+   * - supply_gain
+     - Supply current of the gain OTA at 3.3 V and nominal bias
+     - ≤ 9
+     - 6.773 uA
+     - fast 1×, 3.3 V
+   * - supply_damping
+     - Supply current of the damping OTA at 3.3 V and nominal bias
+     - ≤ 9
+     - 6.71 uA
+     - fast 1×, 3.3 V
+   * - supply_bias
+     - Supply current of the bias cell with IBIAS at 3.3 V and nominal bias
+     - ≤ 14
+     - 4.862 uA
+     - fast 1×, 3.3 V
+   * - gm_gain
+     - Gm of the gain OTA at 1 MHz, nominal bias
+     - no limit
+     - 1.589 uS
+     - tt 1×
+   * - gm_damping
+     - Gm of the damping OTA at 1 MHz, nominal bias
+     - no limit
+     - 1.585 uS
+     - tt 1×
+   * - halved_tail
+     - Gm of the damping OTA with its tail devices at half width over its nominal Gm
+     - no limit
+     - 0.8219
+     - tt 1×
+   * - offset_loop
+     - Input offset of the loop OTA, sigma
+     - ≤ 5
+     - 8.821 mV
+     - tt, 30× samples
+
+The Gm window is placed about the tt value of 15.90 µS, from 14.63 µS to 17.26 µS (1.1798 from end to end). f0 follows Gm/C, and the MIM corners move it by 1/1.1 at slow and 1/0.9 at fast. With the tt f0 centred at 0.975 MHz, a loop Gm at the bottom of the window gives 0.816 MHz at slow and one at the top gives 1.177 MHz at fast, 2.0% inside both ends of the filter's f0 row.
+
+With gm5's tails halved the damping Gm falls to 0.806 of its nominal value at slow, 0.822 at tt and 0.842 at fast. Q then rises from a centred 10 to about 12.4 at slow (10/0.806), above the 11.85 that the fault needs.
+
+No budget was moved.
+
+Trade-off
+---------
+
+``make study`` varies the length of the loop OTA's degeneration stripes about the design and holds every other part. The table is ``doc/data/ota_tradeoff.csv`` from the run of ``make study`` on 2 cores (``yanora.study.ota_tradeoff``, 32 s). gm·R is the pair device's gm at tt and nominal bias times the resistance of one side, the excess phase is taken over each corner's trim range (tt at 1×, slow from 1× to 4×, fast from 0.5× to 1×), and the output conductance is at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 12 12 12 16 16
+
+   * - Stripe length (µm)
+     - R a side (kΩ)
+     - gm·R
+     - Gm at tt (µS)
+     - Spread, fast over slow
+     - Reach at slow, 4× over 1×
+     - Excess phase over the trim ranges (°)
+     - Output conductance at 2.5× and 4× (nS)
+   * - 6.345
+     - 20.2
+     - 0.92
+     - 21.20
+     - 1.207
+     - 1.430
+     - +0.003 to +0.198
+     - 14.8 and 21.1
+   * - 8.46
+     - 26.6
+     - 1.21
+     - 18.16
+     - 1.186
+     - 1.360
+     - −0.052 to +0.165
+     - 12.8 and 18.4
+   * - 10.575 (design)
+     - 33.1
+     - 1.50
+     - 15.90
+     - 1.171
+     - 1.314
+     - −0.110 to +0.124
+     - 11.4 and 16.6
+   * - 13.22
+     - 41.1
+     - 1.86
+     - 13.76
+     - 1.158
+     - 1.275
+     - −0.187 to +0.067
+     - 10.1 and 14.9
+   * - 16.92
+     - 52.4
+     - 2.38
+     - 11.59
+     - 1.145
+     - 1.240
+     - −0.298 to −0.024
+     - 8.9 and 13.4
+
+Only the design point meets every budget. A shorter resistor breaks the spread (1.18) and the lag at the fast corner at half bias. A longer one breaks the reach at slow (1.30) and the lead at the slow corner at 4×, because the lead of the tails grows with the resistance. The excess phase window is what pins the resistor here, more than the spread and the reach.
+
+Second simulation
+-----------------
+
+The loop OTA's Gm at tt and nominal bias is held against the pair's operating point in ``tests/test_ota_second_simulation.py``. The ``ota_ac`` bench reads 15.898 µS. The pair device carries gm = 45.36 µS and gmb = 10.15 µS, and one side's share of the degeneration is 33.06 kΩ.
+
+- gm/(1 + gm·R) gives 18.15 µS, 14% above the bench. This form misses the 5% that was asked, and its test stays in as an expected failure.
+- gm/(1 + (gm + gmb)·R) gives 16.00 µS, 0.6% above the bench. The pair's sources sit about 0.76 V above the substrate, so the body transconductance adds to the degeneration. The test holds this form within 5%.
+
+THD curves
+----------
+
+``make study`` writes ``doc/data/ota_thd.csv``, the THD, HD2 and HD3 of each OTA cell's output current from ``.tran`` and ``.four`` at twelve amplitudes from 10 mV to 400 mV peak, at each corner and at 0.25×, 0.5×, 1×, 2× and 4× IBIAS. The nonlinear model takes α(|V|) from these curves.
+
+At 141 mV peak the loop OTA's THD is almost all HD3 (1.00% at tt and 0.5×, 0.25% at 1×). The gain and damping OTAs carry HD2 as well, from the sink and the divider, and read 1.79% THD with 1.31% HD3 at tt and 0.5× (0.58% and 0.32% at 1×). No budget holds HD2, but the model's α takes the THD, so it enters there. The study's HD3 at tt and 1× equals the ``ota_hd3`` bench's to four digits, and a test holds that. The study ran in 195 s on 2 cores.
+
+How the sizes were found
+------------------------
+
+The sizes came from a local random search of the loop OTA, the bias cell and the small OTAs in ngspice, outside the project's flow, which scored each trial on the budgets with a margin (spread 1.17, reach 1.27 and 1.32, excess phase ±0.13°, output conductance 13.5 nS and 18 nS, headroom 115 mV, HD3 1.3%) at the three corners. The matching of the small OTAs was then checked over 30 samples for a few divider and sink sizes, and the chosen point was written into ``design/ota.toml`` and run through signoff. Two couplings decided the result. The excess phase over the trim range spans about 0.25° from the fast corner at half bias to the slow corner at 4×, so it fits the ±0.15° window only when the pair is short (1.15 µm) and the lead of the tails is set to centre it. The Gm spread and the reach at slow both follow gm·R, so they leave almost no room for each other.
+
+Weaknesses
+----------
+
+- The headroom row is held at 4× IBIAS, where the budget is stated, and reads 108.5 mV at slow. Below 3× at slow it is under 100 mV (57 mV at 2×), and at nominal bias and below, with one input 141 mV above VCM and the other 141 mV below it, the pair's margin goes negative (−9.6 mV at slow and 1×, −56 mV at slow and 0.5×). The filter never drives one OTA with 282 mV between its inputs, but the row's combinations do. vcasn's level step grows with the current, while the pair needs a fixed step at low current, and no sizing of the level diodes gave both.
+- The loop OTA's input offset has a sigma of 8.8 mV over 30 samples, against a stretch target of 5 mV, from the small load mirror. The vo level of the filter sits at VCM less gm2's offset, so 3 sigma moves vo by about 26 mV, which the headroom row's ±141 mV about VCM does not include.
+- The Gm window holds with 0.36% to spare at both ends. The spread of the gain and damping OTAs on their own is 1.180, a little above the loop OTA's, because their ratio to the loop OTA moves 0.8% between slow and fast. Their own Gm is printed, and the tracking rows hold them to the loop OTA.
+- The symmetric OTAs carry a systematic input offset of about −4.5 mV at tt, because the sink's diode and output sit at different Vds.
+- The rows are held on the schematics only. The lag budget leaves about 0.03° at the fast corner at half bias for the wiring capacitance at the pair and cascode nodes.
