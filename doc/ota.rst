@@ -169,7 +169,7 @@ The degeneration resistance is the rppd model's DC value of the twelve stripes w
 Budgets
 -------
 
-``signoff/ota.toml`` holds one row for each budget of the plan, at the corners and biases where the budget is stated. The figures below are the worst of each row from ``signoff run signoff/ota.toml`` on the schematics (RUN_NOTE). Every binding row is met on the schematic, and the stretch row offset_loop misses. Each binding row stays pending as ``ota:spec:ROW`` until the OTA layouts are drawn and extracted.
+``signoff/ota.toml`` holds one row for each budget of the plan, at the corners and biases where the budget is stated. The figures below are the worst of each row from ``signoff run signoff/ota.toml`` on the schematics, at commit 93faaf3 on 2 cores (59 s of wall time). Every binding row is met on the schematic, and the stretch row offset_loop misses. Each binding row stays pending as ``ota:spec:ROW`` until the OTA layouts are drawn and extracted.
 
 .. list-table::
    :header-rows: 1
