@@ -6,6 +6,8 @@ The filter uses four transconductors and one bias cell. ``ota_loop`` is gm2 and 
 Design
 ------
 
+Figures in this section and under Weaknesses that no signoff row holds (other biases, other corners) come from ``signoff sim signoff/ota.toml ota_ac ota_headroom --corner CORNER --schematic --at ibias_ratio=0.5,1,2,2.5,3,3.6,4 --samples 0`` at commit 079e8e1, one run a corner. The others are from the signoff run named under Budgets.
+
 Loop OTA
 ~~~~~~~~
 
@@ -32,7 +34,7 @@ Bias cell
 IBIAS flows into two NMOS diodes in parallel (the reference and the copy), each a quarter of a tail side, and their gate line is the tail gate of every OTA. Each tail side therefore carries twice IBIAS, 3.0 µA at the nominal 1.5 µA.
 
 - vcasp comes from two long PMOS diodes in parallel (0.6 µm by 9.12 µm each) that the copy pulls on. It splits the load mirror's Vsg between the mirror and its cascode, and it follows the current, so the PMOS side keeps its margin from 1× to 4×.
-- vcasn must follow VCM, because the pair's sources do. A quarter-size replica of the pair sits at VCM on a quarter-size replica of a tail pair, so its source node follows the pair's sources over corners and bias. The feed mirror pushes the reference's current through two long level diodes from vcasn down to that node, which holds vcasn a level step above the pair's sources. At tt and nominal bias vcasn is 1.975 V and vcasp 2.027 V (2.125 V and 2.402 V at fast, 1.836 V and 1.656 V at slow), from an operating point of ``tests/cases/ota_op.sp``.
+- vcasn must follow VCM, because the pair's sources do. A quarter-size replica of the pair sits at VCM on a quarter-size replica of a tail pair, so its source node follows the pair's sources over corners and bias. The feed mirror pushes the reference's current through two long level diodes from vcasn down to that node, which holds vcasn a level step above the pair's sources. At tt and nominal bias vcasn is 1.975 V and vcasp 2.027 V (2.125 V and 2.402 V at fast, 1.836 V and 1.656 V at slow), from an operating point of ``tests/cases/ota_op.sp`` at each corner with IBIAS at 1.5 µA, through ``yanora.sim.run`` at commit 079e8e1.
 - The benches start the operating point from ``.nodeset`` values of ibias, vcasn and vcasp. Without them, gmin and source stepping failed at the fast corner at 4× IBIAS and every node of the bias cell read nan.
 
 Ports
@@ -415,7 +417,7 @@ Trade-off
      - −0.298 to −0.024
      - 8.9 and 13.4
 
-Only the design point meets every budget. A shorter resistor breaks the spread (1.18) and the lag at the fast corner at half bias. A longer one breaks the reach at slow (1.30) and the lead at the slow corner at 4×, because the lead of the tails grows with the resistance. The excess phase window is what pins the resistor here, more than the spread and the reach.
+Only the design point meets every budget row. A shorter resistor fails the spread of gm_loop and theta_loop_fast. A longer one fails reach_up_slow and theta_loop_slow, because the lead of the tails grows with the resistance. The excess phase window is what pins the resistor here, more than the spread and the reach.
 
 Second simulation
 -----------------
@@ -435,7 +437,7 @@ At 141 mV peak the loop OTA's THD is almost all HD3 (1.00% at tt and 0.5×, 0.25
 How the sizes were found
 ------------------------
 
-The sizes came from a local random search of the loop OTA, the bias cell and the small OTAs in ngspice, outside the project's flow, which scored each trial on the budgets with a margin (spread 1.17, reach 1.27 and 1.32, excess phase ±0.13°, output conductance 13.5 nS and 18 nS, headroom 115 mV, HD3 1.3%) at the three corners. The matching of the small OTAs was then checked over 30 samples for a few divider and sink sizes, and the chosen point was written into ``design/ota.toml`` and run through signoff. Two couplings decided the result. The excess phase over the trim range spans about 0.25° from the fast corner at half bias to the slow corner at 4×, so it fits the ±0.15° window only when the pair is short (1.15 µm) and the lead of the tails is set to centre it. The Gm spread and the reach at slow both follow gm·R, so they leave almost no room for each other.
+The sizes came from a random search of the loop OTA, the bias cell and the small OTAs in ngspice at the three corners, whose scripts are not part of the repository, so the search cannot be repeated from it. Each trial was scored on the budget rows with a margin inside each limit. The matching of the small OTAs was then checked over 30 samples for a few divider and sink sizes, and the chosen point was written into ``design/ota.toml``. Only the signoff run above holds the result. Two couplings decided the sizes. The excess phase over the trim ranges spans 0.23° in that run, from the fast corner at half bias to the slow corner at 4×, so it fits the ±0.15° window only when the pair is short (1.15 µm) and the lead of the tails is set to centre it. The Gm spread and the reach at slow both follow gm·R, so they leave almost no room for each other.
 
 Weaknesses
 ----------

@@ -323,6 +323,8 @@ def test_post_script_without_a_log_fails():
 
 def test_benches_feed_the_nominal_ibias_of_the_bias_cell():
     ibias = records.load_ota()["ota_bias"].ibias
-    for deck in sorted(BENCHES.glob("ota_*.sp")):
+    decks = sorted(BENCHES.glob("ota_*.sp"))
+    assert [deck.stem for deck in decks] == ["ota_ac", "ota_hd3", "ota_headroom", "ota_op", "ota_reach"]
+    for deck in decks:
         found = re.findall(r"^\.param ibias_nominal=(\S+)u$", deck.read_text(), re.M)
         assert [float(value) for value in found] == [ibias], deck.name

@@ -1,1 +1,1 @@
-from .ngspice import SimError, corner_lines, parse, run
+from .ngspice import SimError, corner_lines, finite, parse, run

@@ -1,9 +1,10 @@
-import math
 import os
 import re
 import sys
 from itertools import product
 from pathlib import Path
+
+from .ngspice import finite
 
 INSTANCES = ("loop", "gain", "damping", "bias")
 POINTS = set(product((-1, 1), repeat=3))
@@ -23,16 +24,6 @@ class HeadroomError(Exception):
     pass
 
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise HeadroomError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise HeadroomError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
 def _table(lines, start, source):
     """The MOS rows of one show table from lines[start] to its end line: (device, vds, vdss)."""
     rows = []
@@ -49,7 +40,7 @@ def _table(lines, start, source):
             raise HeadroomError(f"{where}: device {device[1]} is not followed by its model, vds and vdss")
         texts = [value[2] for value in values]
         if MOS.search(model[1]):
-            rows.append((device[1], *(abs(_number(text, f"{where}, {device[1]}")) for text in texts)))
+            rows.append((device[1], *(abs(finite(text, f"{where}, {device[1]}", HeadroomError)) for text in texts)))
         elif texts != [UNSET, UNSET]:
             raise HeadroomError(f"{where}: {device[1]} of model {model[1]} prints vds but is no kit MOS")
         number += 4

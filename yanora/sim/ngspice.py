@@ -70,6 +70,17 @@ def run(deck, figures, parent, lines=(), cells=()):
     return parse(done.stdout, figures, log)
 
 
+def finite(text, where, error=SimError):
+    """text as a finite float; raises error naming where for a garbled or non-finite value."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {text!r} is not a finite number")
+    return value
+
+
 def _number(text):
     try:
         value = float(text)

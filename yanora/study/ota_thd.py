@@ -5,7 +5,7 @@ import tempfile
 import time
 
 from .. import kit, records
-from ..sim import SimError
+from ..sim import SimError, finite
 from .common import CELLS, DATA, STUDY_BENCHES, StudyError, arguments, corners, ibias_lines, number, pool, run_log, write_csv
 
 MODULE = "yanora.study.ota_thd"
@@ -36,16 +36,6 @@ RULE = re.compile(r"^-+(\s+-+){5}\s*$")
 
 class FourierError(StudyError):
     pass
-
-
-def _finite(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FourierError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise FourierError(f"{where}: {text!r} is not a finite number")
-    return value
 
 
 def _skip_blank(lines, index):
@@ -79,7 +69,7 @@ def fourier(text, frequency=F0, harmonics=HARMONICS):
         count = int(summary[1])
         if count != harmonics + 1:
             raise FourierError(f"{vector}: {count} rows, not DC and {harmonics} harmonics")
-        thd_printed = _finite(summary[2], f"{vector} THD")
+        thd_printed = finite(summary[2], f"{vector} THD", FourierError)
         index = _skip_blank(lines, index + 1)
         if index + 1 >= len(lines) or not HEADING.match(lines[index]) or not RULE.match(lines[index + 1]):
             raise FourierError(f"{vector}: the table heading is missing")
@@ -96,12 +86,12 @@ def fourier(text, frequency=F0, harmonics=HARMONICS):
                 raise FourierError(f"{where}: cannot parse {lines[index]!r}")
             if fields[0] != str(order):
                 raise FourierError(f"{where}: the row reads harmonic {fields[0]}")
-            found = _finite(fields[1], where)
+            found = finite(fields[1], where, FourierError)
             if not math.isclose(found, order * frequency, rel_tol=1e-6, abs_tol=1e-3):
                 raise FourierError(f"{where}: at {found:g} Hz, not {order * frequency:g} Hz")
             for field in fields[3:]:
-                _finite(field, where)
-            magnitude = _finite(fields[2], where)
+                finite(field, where, FourierError)
+            magnitude = finite(fields[2], where, FourierError)
             if order > 0 and magnitude < 0:
                 raise FourierError(f"{where}: magnitude {magnitude:g} is negative")
             magnitudes.append(magnitude)
