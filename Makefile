@@ -57,13 +57,15 @@ pending:
 check: signoff rules test pending
 
 # STUDIES
-# Outside CI: THD curves of the OTA cells and the degeneration trade-off of the loop OTA, written to doc/data.
+# Outside CI: THD curves of the OTA cells, the degeneration trade-off of the loop OTA and the OTA cells in
+# their filter roles, written to doc/data.
 # JOBS ngspice runs at once, one thread each.
 JOBS ?= 2
 
 study: $(STAMP)
 	$(PYTHON) -m yanora.study.ota_thd --jobs $(JOBS)
 	$(PYTHON) -m yanora.study.ota_tradeoff --jobs $(JOBS)
+	$(PYTHON) -m yanora.study.ota_roles --jobs $(JOBS)
 
 # Outside CI: eight layout builds at once, five rounds, with a temp folder each and then with the shared one.
 klayout-race:

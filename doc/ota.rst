@@ -434,6 +434,41 @@ THD curves
 
 At 141 mV peak the loop OTA's THD is almost all HD3 (1.00% at tt and 0.5×, 0.25% at 1×). The gain and damping OTAs carry HD2 as well, from the sink and the divider, and read 1.79% THD with 1.31% HD3 at tt and 0.5× (0.58% and 0.32% at 1×). No budget holds HD2, but the model's α takes the THD, so it enters there. The study's HD3 at tt and 1× equals the ``ota_hd3`` bench's to four digits, and a test holds that. The study ran in 195 s on 2 cores.
 
+OTA roles in the filter
+-----------------------
+
+``make study`` writes ``doc/data/ota_roles.csv`` from ``benches/study/ota_roles.sp``, with the OTA cells driven as the filter drives them. gm2 is ota_loop driven on inp, gm3 ota_loop on inn, gm4 ota_gain on inp and gm5 ota_damping on inn, each with 1 V ac on that input, the other input at VCM and out held at VCM by a 0 V source. The study runs one ac point a run at each corner, at 0.25×, 0.5×, 1×, 2× and 4× IBIAS and at 0.8 MHz to 1.4 MHz in 0.1 MHz steps (105 runs, 40 s on 4 cores). The table is meant for the nonlinear model of the filter.
+
+Every OTA under test has a bias cell of its own. With one bias cell for all, the single-ended drives moved vtail and the cascode biases of every OTA, and gout of ota_gain read 11.1 nS instead of 6.5 nS at tt, 1× and 1 MHz.
+
+The figures are defined as follows:
+
+- gm2_us to gm5_us are the magnitude of the output current over the input voltage.
+- theta_p_deg is the lag of the product gm2·gm3 after gm3's inversion is removed. theta4_deg and theta5_deg are the lags of gm4 and gm5, with gm5's inversion removed. A lag reads positive.
+- gout and cout are the real part and the imaginary part over 2πf of the admittance into out, with both inputs at VCM.
+- cin and gin are the same for the driven input, with the other input and out at VCM. gin is negative in every row and reaches −1.56 nS against gout_loop of 3.7 nS to 16.6 nS on vm, so it is kept.
+
+==================  ====================  ====================
+Figure              tt, 1×, 1 MHz         Study range
+==================  ====================  ====================
+gm2, gm3            15.90 µS, 15.89 µS    8.76 µS to 21.6 µS
+gm4, gm5            1.593 µS, 1.595 µS    0.850 µS to 2.165 µS
+θp                  0.082°                −0.367° to 1.115°
+θ4, θ5              5.44°, 5.55°          1.69° to 18.8°
+gout loop           7.27 nS               3.68 nS to 16.6 nS
+gout gain, damping  6.48 nS, 6.44 nS      2.09 nS to 17.9 nS
+cout loop           3.28 fF               3.19 fF to 3.58 fF
+cout gain, damping  1.07 fF               1.03 fF to 1.11 fF
+cin, three inputs   11.93 fF to 11.94 fF  10.89 fF to 12.56 fF
+gin, three inputs   −0.47 nS to −0.48 nS  −1.56 nS to −0.16 nS
+==================  ====================  ====================
+
+θp turns to a lead at 2× and 4× IBIAS at every corner, and is at its most negative at fast, 4× and 1.4 MHz. It is at its largest at slow, 0.25× and 1.4 MHz. θ4 and θ5 grow in proportion to frequency and fall as the bias rises.
+
+``tests/test_ota_roles_study.py`` holds the row at tt, 1× and 1 MHz against a fresh run of the ``ota_ac`` bench. gm2 and gm3 agree with the loop OTA's Gm within 0.1%, and gm5 with the damping OTA's within 0.2%. θp agrees with twice the loop OTA's phase within 0.2%, θ4 and θ5 with the bench's within 0.7%, and gout_loop within 0.5%. cin_loop_inp is held against the RC corner of 13.3 MΩ into inp, which gives 11.93 fF once gin is taken in.
+
+The study does not read the current that an output swing drives into the same OTA's inputs. gm5 has inn and out on vo, and gm2 has inp on vo and out on vm.
+
 How the sizes were found
 ------------------------
 

@@ -60,7 +60,7 @@ These two commands are all that a new user runs. On first use `make` creates `.v
 
 Both need `PDK_ROOT` set and `python3` (3.11 or newer) on the path. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for the kit. `make check` is what CI runs.
 
-`make study` runs the OTA studies outside CI: the THD curves of the OTA cells over amplitude, corner and IBIAS (`doc/data/ota_thd.csv`), and the loop OTA's Gm, spread, reach, excess phase and output conductance against the length of its degeneration resistor (`doc/data/ota_tradeoff.csv`). `JOBS` ngspice runs go at once (2 by default), one thread each, and took about 4 minutes in all on 2 cores.
+`make study` runs the OTA studies outside CI: the THD curves of the OTA cells over amplitude, corner and IBIAS (`doc/data/ota_thd.csv`), the loop OTA's Gm, spread, reach, excess phase and output conductance against the length of its degeneration resistor (`doc/data/ota_tradeoff.csv`), and the Gm, excess phase and admittances of each OTA in its filter role over corner, IBIAS and frequency (`doc/data/ota_roles.csv`). `JOBS` ngspice runs go at once (2 by default), one thread each, and took about 4 minutes in all on 2 cores.
 
 The Makefile's KLayout command and each fault build make a temp folder of their own under `build/tmp` and set TMPDIR to it, and so do the tests in their own folders, because the kit's SG13_dev autorun writes to one fixed file in the temp folder and KLayout runs that share it race (Layout builds, Temp folders). `make klayout-race`, outside CI, counts the failed builds with and without that folder.
 
