@@ -1,0 +1,345 @@
+Nonlinear model
+===============
+
+``yanora.model`` is the model of "Impact of OTA Nonlinearities on the Performance of Continuous-Time OTA-C Bandpass Filters" (Hiser and Geiger), written in plain Python with numpy and scipy. It predicts the distorted frequency response of the filter, that is the ratio of the output fundamental to a pure input, from the THD curve of each OTA and the excess phase θp of the loop. The filter is the two-integrator loop of the reference's Fig. 1: gm4 from IN to vo, gm5 damping vo, gm2 from vo to vm and gm3 from vm back to vo, with C7 on vo and C6 on vm.
+
+Model
+-----
+
+Each OTA's Gm is cut by α = √(1 − THD) of the amplitude across its inputs (eq. (3)), and the cut values go into the filter's transfer functions. A lag of the gm2·gm3 product raises Q, so the loop term carries e^(−jθp) with θp positive for a lag, and τQ = 1/(1 − Q·sin θp) (eq. (8)). Eq. (4a) prints its loop term as (gm2/C6)(gm3/C6). We follow eq. (4b) and the circuit, so the loop term is gm2·gm3/(C6·C7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Function
+     - Gives
+   * - ``alpha(thd)``
+     - Eq. (3), with THD as a fraction (0.008 for 0.8%).
+   * - ``tau_q(q, theta_p)``
+     - Eq. (8), θp in radians and a lag positive.
+   * - ``distorted(q, h_max, theta_p, thd_vi, thd_vm, thd_vo)``
+     - Eqs. (5a) to (5c) with (6a) and (6b). Returns ``w0_ratio`` (ω̃0/ω0), ``q`` and ``h_max``.
+   * - ``distorted_each(q, h_max, theta_p, alpha2, alpha3, alpha4, alpha5)``
+     - The same steps with an α of each OTA. γp becomes √(α2·α3)/α5, and the forms are eq. (5) when α2 = α5 = α(\|Vo\|), α3 = α(\|Vm\|) and α4 = α(\|Vi\|).
+   * - ``responses``, ``t_bp``, ``t_m``
+     - Vo/Vi and Vm/Vi at ω from the currents into vo and vm, complex. With the optional lags of gm4 and gm5 and conductances on vo and vm at zero, these are eqs. (4a) and (4b).
+   * - ``measure(transfer, low, high)``
+     - The peak, the Q from the −3 dB points and the peak gain of a response, as the filter's ac bench defines them.
+   * - ``sweep(steps, gm2, gm3, gm4, gm5, c6, c7, theta_p, curves)``
+     - The iteration of eq. (7) over steps of (ω, \|Vi\|). It returns each step's \|Vi\|, \|Vo\| and \|Vm\|, the gain, the ω0 ratio of eq. (5a) and how far \|Vo\| still moved in the step's last iteration.
+   * - ``LinearCurve``, ``TableCurve``, ``load_study(path)``
+     - THD curves. ``load_study`` reads every (cell, corner, IBIAS) curve of ``doc/data/ota_thd.csv``.
+
+The sweep carries \|Vo\| and \|Vm\| from step to step and gives each OTA the amplitude that it sees (gm4 \|Vi\|, gm2 and gm5 \|Vo\|, gm3 \|Vm\|). Each step runs a fixed 200 iterations, and each iteration moves the amplitudes 0.3 of the way to \|T\|·\|Vi\|. Plain substitution overshot on the upper branch near a jump of the Q = 150 filter below and settled on loops that were not there.
+
+Every curve takes the differential peak amplitude across the OTA's inputs in volts and gives THD as a fraction. The curves of the OTA study are tabled in differential peak mV. They are interpolated by a monotone cubic in log-log, fall with the slope of their first segment below 10 mV, and refuse an amplitude past their last point (400 mV). Eq. (9) of the reference takes the rms amplitude, and its curve converts peak to rms in ``peak_to_rms``, the only conversion in the package. A THD of 1 or more, a negative or NaN THD, and a curve file that is missing, empty, garbled, incomplete or not monotonic raise an error that names the file and line.
+
+Proofs
+------
+
+The proofs are pytest cases in ``tests/test_model_proofs.py`` and run in ``make check``. The figures below are from ``pytest -q -s tests/test_model_proofs.py`` and from the ``sensitivity`` and ``shape`` functions of that file, run at commit 2b1c7e0 of this note.
+
+Table 1 example
+~~~~~~~~~~~~~~~
+
+THD(\|Vo\|) = THD(\|Vm\|) = 0.8% gives α = √0.992 = 0.99599 and an ω0 shift of −0.401%, against the −0.4% that the text of Fig. 3 reads from Table 1. The shift is the same with τQ = 2.35. A second point (Q = 10, Q·sin θp = 0.2, THD of 1%, 0.5% and 2% at Vi, Vm and Vo) is worked by hand in the test's docstring and gives Q̃ = 12.5595, H̃max = 1.25756 and ω̃0/ω0 = 0.993617.
+
+Table 1 sensitivities
+~~~~~~~~~~~~~~~~~~~~~
+
+The model's entries are central differences of d ln P / d THD from ``distorted`` about THD = 0.01% on every input, at Q = 10 and the θp that gives each τQ. The test holds each entry within 2% of the table, and a zero entry within ±0.005.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Parameter
+     - THD(\|Vi\|), table
+     - model
+     - THD(\|Vm\|), table
+     - model
+     - THD(\|Vo\|), table
+     - model
+   * - ω̃0, τQ = 1
+     - 0
+     - 0.000
+     - −0.25
+     - −0.250
+     - −0.25
+     - −0.250
+   * - Q̃, τQ = 1
+     - 0
+     - 0.000
+     - −0.25
+     - −0.250
+     - +0.25
+     - +0.250
+   * - H̃max, τQ = 1
+     - −0.5
+     - −0.500
+     - 0
+     - 0.000
+     - +0.5
+     - +0.500
+   * - ω̃0, τQ = 2.35
+     - 0
+     - 0.000
+     - −0.25
+     - −0.250
+     - −0.25
+     - −0.250
+   * - Q̃, τQ = 2.35
+     - 0
+     - 0.000
+     - −0.5875
+     - −0.588
+     - +0.5875
+     - +0.588
+   * - H̃max, τQ = 2.35
+     - −1.175
+     - −0.500
+     - −0.3375
+     - −0.338
+     - +0.8375
+     - +0.838
+
+Seventeen of the eighteen entries agree. H̃max against THD(\|Vi\|) at τQ = 2.35 does not. Table 1 prints −τQ/2, but eq. (5c) holds α(\|Vi\|) outside the enhancement term 1/(1 − ρc·γp), so its sensitivity is −1/2 at any τQ. The model follows eq. (5c), and the case stays in the test as a listed miss (a strict xfail). We read the table's entry as a misprint, because the other two H̃max entries follow eq. (5c) exactly.
+
+Sense of θp
+~~~~~~~~~~~
+
+Q̃ from eqs. (5b) and (8) is held against the Q found on the eq. (4a) response from its peak and −3 dB points, with θp = 0.3°.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Q
+     - θp
+     - Q·τQ, eqs. (5b) and (8)
+     - Q of the eq. (4a) response
+   * - 10
+     - +0.3° (lag)
+     - 10.553
+     - 10.552
+   * - 10
+     - −0.3° (lead)
+     - 9.503
+     - 9.503
+   * - 30
+     - +0.3° (lag)
+     - 35.591
+     - 35.590
+   * - 30
+     - −0.3° (lead)
+     - 25.927
+     - 25.928
+
+A lag raises Q and a reversed θp lowers it, and both agree within 1%.
+
+Jump resonance
+~~~~~~~~~~~~~~
+
+The reference gives its measured filter as "Q = 150 and τQ = 2.35". We read Q = 150 as the small-signal Q that was measured, enhancement included, so the Q of eq. (1) is 150/2.35 = 63.8 and eq. (8) gives θp = 0.515°. The reference gives no peak gain. We set gm4/gm5 = 1.85, which makes the distorted peak of the 0.28 Vrms frequency sweep put 0.80% THD on vo, the value at which the text of Fig. 3 places its −0.4% dip. THD follows eq. (9), 0.658% per Vrms. ``yanora.model.reference`` holds these values, and ``python -m yanora.model.figures`` prints the figures below and draws the two plots.
+
+- The amplitude loop steps the input from 10 mVrms to 1 Vrms and back in 100 steps each way at 0.989·f0, a little below f0 as in Fig. 4. Rising, the gain jumps from 7.6 dB to 12.8 dB at 0.76 Vrms. Falling, it stays on the upper branch down to 0.72 Vrms. The up and down gains differ by up to 5.92 dB (6.61 dB against 12.53 dB at 0.72 Vrms). In its last iteration no step moved \|Vo\| by more than 4·10⁻⁵ of itself.
+- A second calculation finds the folds of the steady state without the sweep. With no conductance on vm, \|Vm\| follows from \|Vo\| alone, so each \|Vo\| fixes gm2, gm3 and gm5 and the input that holds it is a root in \|Vi\| alone. The folds lie at 0.717 Vrms and 0.758 Vrms, and the sweep jumps at the first step past each (``tests/test_model_sweep.py``).
+- Without distortion the same steps show no loop (under 0.01 dB).
+- The frequency sweep at 0.28 Vrms, stepped upwards from 0.98·f0 to 1.01·f0, peaks at 0.99595·f0 where THD(\|Vo\|) reaches 0.80%. ω̃0 dips by 0.403% there, the dip of Fig. 3. The response without distortion peaks at f0.
+
+.. figure:: model_jump.png
+
+   The amplitude loop at 0.989·f0 (generated by ``python -m yanora.model.figures``).
+
+.. figure:: model_sweep.png
+
+   The frequency sweep at 0.28 Vrms against the response without distortion, and the ω̃0 shift and THD(\|Vo\|) along it (generated by ``python -m yanora.model.figures``).
+
+With \|Vm\| close to \|Vo\| in this filter, THD(\|Vm\|) is close to THD(\|Vo\|) and the loop comes from the fall of ω̃0 alone. The reference's account of Fig. 4, in which Q̃ also rises, needs THD(\|Vo\|) well above THD(\|Vm\|), which its filter must have had.
+
+Deliberate test bugs
+~~~~~~~~~~~~~~~~~~~~
+
+Three patches in ``tests/faults`` are deliberate test bugs. ``tests/test_model_faults.py`` applies each to a copy of the package and runs the proofs on the copy, and an unpatched copy must pass them. The failures below are from one run of each patch at commit 2b1c7e0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Patch
+     - Change
+     - Proofs that fail
+   * - model_theta_reversed
+     - e^(+jθp) on the loop term, as eq. (4a) prints it
+     - both senses of θp at Q = 10 and Q = 30, the amplitude loop, the Fig. 3 dip
+   * - model_theta_doubled
+     - e^(−2jθp) on the loop term
+     - both senses of θp at Q = 10 and Q = 30, the Fig. 3 dip
+   * - model_alpha_one
+     - α = 1 whatever the THD
+     - the Table 1 example and the second point, 14 sensitivities, the amplitude loop, the Fig. 3 dip
+
+Predictions from the transistor level
+-------------------------------------
+
+The model is fed from the OTA cells of the design note "OTA cells". The α curves of ota_loop (gm2 and gm3), ota_gain (gm4) and ota_damping (gm5) come from ``doc/data/ota_thd.csv``. Gm, θp and the loading come from ``doc/data/ota_roles.csv``, an ``.ac`` of each OTA driven as the filter drives it (gm2 on its (+) input, gm3 and gm5 on their (−) inputs, gm4 on its (+) input) with the output held at VCM. θp is the lag of the gm2·gm3 product after its inversion is removed. The study runs every corner and IBIAS from 0.8 MHz to 1.4 MHz in 0.1 MHz steps, and the prediction reads it at its own f0 by linear interpolation. Both files are written by ``make study``.
+
+The nominal filter has C6 = 2 pF and C7 = 2 pF plus the 0.1 pF OUT load. The predictions hold 100 mVrms (141.4 mV peak) on vo at ω̃0, with \|Vm\| and \|Vi\| found from the distorted response, and give each OTA the α of its own curve at its own amplitude. Two forms are given.
+
+- eq5 is the reference's model: ω0 = √(gm2·gm3/(C6·C7)), Q = ω0·C7/gm5 and H_max = gm4/gm5, moved by θp and the α values through ``distorted_each``.
+- loaded adds what the OTA cells put on the nodes: their output conductance and the real part of their input admittance (−1 nS an input at tt) on vo and vm, their output and input capacitance (about 12 fF an input) on C7 and C6, and the lags of gm4 and gm5 (5.4° to 9.8°). Its figures are read on the ``responses`` curve with ``measure``.
+
+``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from it at commit 2b1c7e0. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 8 9 8 12 8 10 12 8 10
+
+   * - Corner
+     - IBIAS
+     - Model
+     - θp (°)
+     - f0 (MHz)
+     - Q
+     - Gain (dB)
+     - f̃0 (MHz)
+     - Q̃
+     - H̃max (dB)
+   * - tt
+     - 1×
+     - eq5
+     - 0.101
+     - 1.2347
+     - 10.41
+     - +0.14
+     - 1.2331
+     - 10.43
+     - +0.14
+   * - tt
+     - 1×
+     - loaded
+     - 0.100
+     - 1.2286
+     - 10.35
+     - +0.06
+     - 1.2270
+     - 10.37
+     - +0.06
+   * - tt
+     - 0.5×
+     - eq5
+     - 0.337
+     - 1.0148
+     - 10.87
+     - +0.52
+     - 1.0095
+     - 10.91
+     - +0.53
+   * - tt
+     - 0.5×
+     - loaded
+     - 0.336
+     - 1.0106
+     - 10.87
+     - +0.49
+     - 1.0054
+     - 10.91
+     - +0.50
+   * - slow
+     - 1×
+     - eq5
+     - 0.158
+     - 1.1401
+     - 10.55
+     - +0.23
+     - 1.1386
+     - 10.57
+     - +0.23
+   * - slow
+     - 1×
+     - loaded
+     - 0.158
+     - 1.1345
+     - 10.47
+     - +0.14
+     - 1.1330
+     - 10.49
+     - +0.14
+   * - slow
+     - 0.5×
+     - eq5
+     - 0.385
+     - 0.9186
+     - 11.00
+     - +0.60
+     - 0.9140
+     - 11.04
+     - +0.62
+   * - slow
+     - 0.5×
+     - loaded
+     - 0.383
+     - 0.9148
+     - 10.97
+     - +0.56
+     - 0.9103
+     - 11.02
+     - +0.57
+   * - fast
+     - 1×
+     - eq5
+     - 0.035
+     - 1.3356
+     - 10.26
+     - +0.03
+     - 1.3340
+     - 10.28
+     - +0.03
+   * - fast
+     - 1×
+     - loaded
+     - 0.034
+     - 1.3288
+     - 10.19
+     - -0.05
+     - 1.3272
+     - 10.21
+     - -0.05
+   * - fast
+     - 0.5×
+     - eq5
+     - 0.279
+     - 1.1230
+     - 10.71
+     - +0.42
+     - 1.1170
+     - 10.76
+     - +0.43
+   * - fast
+     - 0.5×
+     - loaded
+     - 0.278
+     - 1.1183
+     - 10.71
+     - +0.39
+     - 1.1123
+     - 10.75
+     - +0.40
+
+The loaded form is the one that the filter's transistor-level runs must meet. Its f0 sits 0.5% below the eq5 form's because of the node capacitance, and its Q and gain below because of the output conductance. At nominal bias the distortion moves f0 by −0.1% and Q by +0.2%. At half bias, where THD at 141 mV rises to about 1% in the loop OTAs and 1.8% in the damping OTA, f0 moves by −0.5% and Q by +0.4%.
+
+Note that the nominal capacitors put f0 near 1.23 MHz at tt, above the filter's 1 MHz. The sizing search chooses C, and ``python -m yanora.model.predict`` gives the same predictions for it once ``C6`` and ``C7`` are set to its values.
+
+Limits of the model
+-------------------
+
+- The THD curves come from a symmetric differential drive, while in the filter each OTA is driven on one input. The half-amplitude common-mode swing that this adds is not in α.
+- α counts every harmonic as lost fundamental. In the gain and damping OTAs most of the THD at 141 mV is HD2 (0.49% of 0.58% at tt and nominal bias).
+- The model has no distortion from the output swing (the reference's first extension) and no harmonics fed back through the loop (its first limitation).
+- Role figures between the 0.1 MHz steps are linear interpolations.
+
+Pending
+-------
+
+The rows yanora:model:thd_curve, yanora:model:excess_phase, yanora:model:nonlinear and yanora:proof:table1_shift are met and off signoff/pending. yanora:proof:tau_q and yanora:proof:hysteresis stay, because they compare the model with the transistor-level filter, which is not built yet.

@@ -1,0 +1,136 @@
+import csv
+import math
+from pathlib import Path
+
+import numpy
+from scipy import interpolate
+
+
+class CurveError(ValueError):
+    pass
+
+
+# Every curve takes the differential peak amplitude across the OTA's inputs in volts and gives THD as a
+# fraction. A curve given in rms converts here and nowhere else.
+def peak_to_rms(peak):
+    return peak / math.sqrt(2)
+
+
+def _amplitude(peak):
+    try:
+        peak = float(peak)
+    except (TypeError, ValueError):
+        raise CurveError(f"amplitude {peak!r} is not a number") from None
+    if not peak >= 0 or not math.isfinite(peak):
+        raise CurveError(f"amplitude {peak!r} must be a finite number of 0 or more")
+    return peak
+
+
+def _fraction(thd, where):
+    if not 0 <= thd < 1:
+        raise CurveError(f"{where}: THD {thd!r} must be a fraction from 0 up to 1")
+    return thd
+
+
+class LinearCurve:
+    """Eq. (9) of the reference: THD in % = slope times the rms differential amplitude in volts."""
+
+    def __init__(self, slope_pct_per_vrms=0.658):
+        if not slope_pct_per_vrms > 0 or not math.isfinite(slope_pct_per_vrms):
+            raise CurveError(f"slope {slope_pct_per_vrms!r} %/Vrms must be a positive number")
+        self.slope = slope_pct_per_vrms / 100
+
+    def __call__(self, peak):
+        return _fraction(self.slope * peak_to_rms(_amplitude(peak)), f"eq. (9) at {peak:g} V peak")
+
+
+class TableCurve:
+    """THD against differential peak amplitude, interpolated by a monotone cubic in log-log.
+
+    Below the first point THD falls as a power of the amplitude with the slope of the first segment, so it
+    reaches 0 at 0. Past the last point there is no data, and a call fails.
+    """
+
+    def __init__(self, amplitudes, thds, name="curve"):
+        self.name = name
+        amplitudes = numpy.asarray(amplitudes, dtype=float)
+        thds = numpy.asarray(thds, dtype=float)
+        if amplitudes.ndim != 1 or amplitudes.shape != thds.shape or len(amplitudes) < 2:
+            raise CurveError(f"{name}: needs two or more points of amplitude and THD")
+        if not numpy.all(numpy.isfinite(amplitudes)) or not numpy.all(numpy.isfinite(thds)):
+            raise CurveError(f"{name}: holds a value that is not a finite number")
+        if numpy.any(amplitudes <= 0):
+            raise CurveError(f"{name}: an amplitude is 0 or negative")
+        if numpy.any(numpy.diff(amplitudes) <= 0):
+            raise CurveError(f"{name}: the amplitudes do not rise from point to point")
+        for amplitude, thd in zip(amplitudes, thds):
+            if not 0 < thd < 1:
+                raise CurveError(f"{name}: THD {thd!r} at {amplitude:g} V must be a fraction over 0 and under 1")
+        if numpy.any(numpy.diff(thds) <= 0):
+            raise CurveError(f"{name}: THD does not rise with amplitude, so the curve is not monotonic")
+        self.first = amplitudes[0]
+        self.last = amplitudes[-1]
+        self.first_thd = thds[0]
+        self.low_slope = math.log(thds[1] / thds[0]) / math.log(amplitudes[1] / amplitudes[0])
+        self._log = interpolate.PchipInterpolator(numpy.log(amplitudes), numpy.log(thds), extrapolate=False)
+
+    def __call__(self, peak):
+        peak = _amplitude(peak)
+        where = f"{self.name} at {peak:g} V peak"
+        if peak > self.last * (1 + 1e-12):
+            raise CurveError(f"{where}: past the last point of the curve ({self.last:g} V)")
+        if peak == 0:
+            return 0.0
+        if peak < self.first:
+            return _fraction(self.first_thd * (peak / self.first) ** self.low_slope, where)
+        return _fraction(float(numpy.exp(self._log(math.log(min(peak, self.last))))), where)
+
+
+# STUDY FILE
+COLUMNS = ("cell", "corner", "ibias_ratio", "amplitude_mv", "thd_pct")
+
+
+def load_study(path):
+    """The THD curve of every (cell, corner, ibias_ratio) in a CSV of the OTA THD study, by that key.
+
+    The file opens with its generator line, then the header. Amplitudes are differential peak mV and THD is
+    in %, as the study writes them.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CurveError(f"{path}: cannot read ({error.strerror})") from None
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
+    if not lines or not lines[0].strip():
+        raise CurveError(f"{path}: is empty")
+    reader = csv.DictReader(lines)
+    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+    if missing:
+        raise CurveError(f"{path}: lacks the columns {', '.join(missing)}")
+
+    points = {}
+    for number, row in enumerate(reader, start=2):
+        where = f"{path} line {number}"
+        if None in row or None in row.values():
+            raise CurveError(f"{where}: has {len(row.get(None) or [])} fields too many or too few")
+        try:
+            key = (row["cell"], row["corner"], float(row["ibias_ratio"]))
+            amplitude = float(row["amplitude_mv"]) / 1000
+            thd = float(row["thd_pct"]) / 100
+        except ValueError as error:
+            raise CurveError(f"{where}: cannot parse ({error})") from None
+        if not key[0] or not key[1]:
+            raise CurveError(f"{where}: has no cell or corner")
+        points.setdefault(key, []).append((amplitude, thd, where))
+    if not points:
+        raise CurveError(f"{path}: holds no rows")
+
+    curves = {}
+    for key, rows in points.items():
+        rows.sort()
+        name = f"{path} {key[0]} {key[1]} {key[2]:g}x"
+        if len({amplitude for amplitude, _, _ in rows}) != len(rows):
+            raise CurveError(f"{name}: an amplitude appears twice")
+        curves[key] = TableCurve([row[0] for row in rows], [row[1] for row in rows], name)
+    return curves
