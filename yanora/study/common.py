@@ -1,13 +1,16 @@
 import argparse
 import csv
+import itertools
 import shlex
+import sys
 import tempfile
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import records
-from ..sim import corner_lines, run
+from .. import kit, records
+from ..sim import SimError, corner_lines, run
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -116,3 +119,42 @@ def arguments(description, out, argv):
 
 def number(value):
     return f"{value:.6g}"
+
+
+def check_grid(rows, fields, wanted):
+    """Each key in wanted (a tuple of the rows' fields) must be one row exactly once, and no row may be another."""
+    seen = set()
+    for row in rows:
+        key = tuple(row[field] for field in fields)
+        if key in seen:
+            raise StudyError(f"row {' '.join(map(str, key))} appears twice")
+        if key not in wanted:
+            raise StudyError(f"row {' '.join(map(str, key))} is none of the study's")
+        seen.add(key)
+    missing = sorted(set(wanted) - seen, key=str)
+    if missing:
+        shown = ", ".join(" ".join(map(str, key)) for key in missing[:5])
+        raise StudyError(f"{len(missing)} rows are missing: {shown}{' ...' if len(missing) > 5 else ''}")
+
+
+def grid_study(module, description, out, argv, axes, measure, check_rows, columns, format_row):
+    """Measure every (corner, *axes) point and write the checked rows to a CSV; returns the exit status.
+
+    measure(points, corner lines, jobs, parent) gives the rows, and check_rows(rows, corner_names=...) must pass
+    before anything is written.
+    """
+    args = arguments(description, out, argv)
+    start = time.monotonic()
+    try:
+        lines = corners()
+        points = [(corner, *rest) for corner in lines for rest in itertools.product(*axes)]
+        args.runs.mkdir(parents=True, exist_ok=True)
+        parent = tempfile.mkdtemp(prefix=f"{module.rsplit('.', 1)[-1]}-", dir=args.runs)
+        rows = measure(points, lines, args.jobs, parent)
+        check_rows(rows, corner_names=tuple(lines))
+    except (StudyError, SimError, records.RecordError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write_csv(args.out, module, argv, columns, [format_row(row) for row in rows])
+    print(f"{args.out}: {len(rows)} rows from {len(points)} runs in {time.monotonic() - start:.0f} s, run folders in {parent}")
+    return 0

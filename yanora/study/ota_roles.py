@@ -1,11 +1,8 @@
 import math
 import sys
-import tempfile
-import time
 
-from .. import kit, records
 from ..sim import SimError, parse
-from .common import CELLS, DATA, STUDY_BENCHES, StudyError, arguments, corners, ibias_lines, number, pool, run_log, write_csv
+from .common import CELLS, DATA, STUDY_BENCHES, StudyError, check_grid, grid_study, ibias_lines, number, pool, run_log
 
 MODULE = "yanora.study.ota_roles"
 DECK = STUDY_BENCHES / "ota_roles.sp"
@@ -40,18 +37,7 @@ def row_of_log(text, corner, ratio, frequency, source="log"):
 def check_rows(rows, corner_names=("tt", "slow", "fast"), ratios=RATIOS, frequencies=FREQUENCIES_HZ):
     """Every (corner, bias, frequency) row must be there exactly once, and no other."""
     wanted = {(corner, ratio, frequency) for corner in corner_names for ratio in ratios for frequency in frequencies}
-    seen = set()
-    for row in rows:
-        key = (row["corner"], row["ibias_ratio"], row["frequency_hz"])
-        if key in seen:
-            raise StudyError(f"row {' '.join(map(str, key))} appears twice")
-        if key not in wanted:
-            raise StudyError(f"row {' '.join(map(str, key))} is none of the study's")
-        seen.add(key)
-    missing = sorted(wanted - seen, key=str)
-    if missing:
-        shown = ", ".join(" ".join(map(str, key)) for key in missing[:5])
-        raise StudyError(f"{len(missing)} rows are missing: {shown}{' ...' if len(missing) > 5 else ''}")
+    check_grid(rows, ("corner", "ibias_ratio", "frequency_hz"), wanted)
 
 
 def frequency_line(frequency):
@@ -78,22 +64,9 @@ def format_row(row):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    args = arguments("Gm, excess phase and admittances of the OTA cells in their filter roles, over corner, IBIAS "
-                     "and frequency.", OUT, argv)
-    start = time.monotonic()
-    try:
-        lines = corners()
-        points = [(corner, ratio, frequency) for corner in lines for ratio in RATIOS for frequency in FREQUENCIES_HZ]
-        args.runs.mkdir(parents=True, exist_ok=True)
-        parent = tempfile.mkdtemp(prefix="ota_roles-", dir=args.runs)
-        rows = measure(points, lines, args.jobs, parent)
-        check_rows(rows, corner_names=tuple(lines))
-    except (StudyError, SimError, records.RecordError, kit.KitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    write_csv(args.out, MODULE, argv, COLUMNS, [format_row(row) for row in rows])
-    print(f"{args.out}: {len(rows)} rows from {len(points)} runs in {time.monotonic() - start:.0f} s, run folders in {parent}")
-    return 0
+    return grid_study(MODULE, "Gm, excess phase and admittances of the OTA cells in their filter roles, over corner, "
+                      "IBIAS and frequency.", OUT, argv, (RATIOS, FREQUENCIES_HZ), measure, check_rows, COLUMNS,
+                      format_row)
 
 
 if __name__ == "__main__":

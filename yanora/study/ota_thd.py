@@ -1,12 +1,9 @@
 import math
 import re
 import sys
-import tempfile
-import time
 
-from .. import kit, records
-from ..sim import SimError, finite
-from .common import CELLS, DATA, STUDY_BENCHES, StudyError, arguments, corners, ibias_lines, number, pool, run_log, write_csv
+from ..sim import finite
+from .common import CELLS, DATA, STUDY_BENCHES, StudyError, check_grid, grid_study, ibias_lines, number, pool, run_log
 
 MODULE = "yanora.study.ota_thd"
 DECK = STUDY_BENCHES / "ota_thd.sp"
@@ -139,18 +136,7 @@ def check_rows(rows, cells=tuple(VECTORS), corner_names=("tt", "slow", "fast"), 
     """Every (cell, corner, bias, amplitude) row must be there exactly once, and no other."""
     wanted = {(cell, corner, ratio, amplitude)
               for cell in cells for corner in corner_names for ratio in ratios for amplitude in amplitudes}
-    seen = set()
-    for row in rows:
-        key = (row["cell"], row["corner"], row["ibias_ratio"], row["amplitude_mv"])
-        if key in seen:
-            raise StudyError(f"row {' '.join(map(str, key))} appears twice")
-        if key not in wanted:
-            raise StudyError(f"row {' '.join(map(str, key))} is none of the study's")
-        seen.add(key)
-    missing = sorted(wanted - seen, key=str)
-    if missing:
-        shown = ", ".join(" ".join(map(str, key)) for key in missing[:5])
-        raise StudyError(f"{len(missing)} rows are missing: {shown}{' ...' if len(missing) > 5 else ''}")
+    check_grid(rows, ("cell", "corner", "ibias_ratio", "amplitude_mv"), wanted)
 
 
 def measure(points, lines_by_corner, jobs, parent, cells=None, deck=DECK):
@@ -174,21 +160,8 @@ def format_row(row):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    args = arguments("THD curves of the OTA cells over amplitude, corner and IBIAS.", OUT, argv)
-    start = time.monotonic()
-    try:
-        lines = corners()
-        points = [(corner, ratio, amplitude) for corner in lines for ratio in RATIOS for amplitude in AMPLITUDES_MV]
-        args.runs.mkdir(parents=True, exist_ok=True)
-        parent = tempfile.mkdtemp(prefix="ota_thd-", dir=args.runs)
-        rows = measure(points, lines, args.jobs, parent)
-        check_rows(rows, corner_names=tuple(lines))
-    except (StudyError, SimError, records.RecordError, kit.KitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    write_csv(args.out, MODULE, argv, COLUMNS, [format_row(row) for row in rows])
-    print(f"{args.out}: {len(rows)} rows from {len(points)} runs in {time.monotonic() - start:.0f} s, run folders in {parent}")
-    return 0
+    return grid_study(MODULE, "THD curves of the OTA cells over amplitude, corner and IBIAS.", OUT, argv,
+                      (RATIOS, AMPLITUDES_MV), measure, check_rows, COLUMNS, format_row)
 
 
 if __name__ == "__main__":
