@@ -38,7 +38,7 @@ Every curve takes the differential peak amplitude across the OTA's inputs in vol
 Proofs
 ------
 
-The proofs are pytest cases in ``tests/test_model_proofs.py`` and run in ``make check``. The figures below are from ``pytest -q -s tests/test_model_proofs.py`` and from the ``sensitivity`` and ``shape`` functions of that file, run at commit 2b1c7e0 of this note.
+The proofs are pytest cases in ``tests/test_model_proofs.py`` and run in ``make check``, which prints the Table 1 shift and the width of the amplitude loop. The figures of the Table 1 example, the sensitivity table and the sense of θp below are printed by ``python -m yanora.model.table1``, run at commit COMMIT.
 
 Table 1 example
 ~~~~~~~~~~~~~~~
@@ -48,7 +48,7 @@ THD(\|Vo\|) = THD(\|Vm\|) = 0.8% gives α = √0.992 = 0.99599 and an ω0 shift 
 Table 1 sensitivities
 ~~~~~~~~~~~~~~~~~~~~~
 
-The model's entries are central differences of d ln P / d THD from ``distorted`` about THD = 0.01% on every input, at Q = 10 and the θp that gives each τQ. The test holds each entry within 2% of the table, and a zero entry within ±0.005.
+The model's entries are central differences of d ln P / d THD from ``distorted`` about THD = 0.01% on every input, at Q = 10 and the θp that gives each τQ (``yanora.model.table1.sensitivity``). The test holds each entry within 2% of the table, and a zero entry within ±0.005.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,8 @@ import math
 import numpy
 import pytest
 
-from yanora.model import LinearCurve, distorted, measure, reference, t_bp, tau_q
+from yanora.model import LinearCurve, distorted, reference, tau_q
+from yanora.model.table1 import response_q, sensitivity
 
 
 # TABLE 1 EXAMPLE
@@ -50,22 +51,7 @@ TABLE1 = {
     ("h_max", "vm"): lambda tau: -0.25 * (tau - 1),
     ("h_max", "vo"): lambda tau: 0.25 * (tau + 1),
 }
-BASE = 1e-4                 # THD about which the differences are taken
-STEP = 1e-5
 ZERO = 0.005                # a zero entry of the table, 2% of the least entry that is not zero
-
-
-def sensitivity(parameter, node, tau):
-    """d ln P / d THD(node) from distorted, by a central difference, at Q = 10 and the theta_p that gives tau."""
-    theta_p = math.asin((1 - 1 / tau) / 10)
-
-    def log_of(thd):
-        thds = {"vi": BASE, "vm": BASE, "vo": BASE, node: thd}
-        found = distorted(10, 1, theta_p, thds["vi"], thds["vm"], thds["vo"])
-        return math.log(getattr(found, parameter))
-
-    return (log_of(BASE + STEP) - log_of(BASE - STEP)) / (2 * STEP)
-
 
 CASES = [pytest.param(parameter, node, tau, id=f"{parameter}-{node}-tau{tau:g}",
                       marks=[pytest.mark.xfail(strict=True, reason=(
@@ -86,17 +72,10 @@ def test_table1_sensitivity(parameter, node, tau):
 
 
 # SENSE OF THETA_P
-def shape(q, theta_p):
-    """Q of the eq. (4a) response of a filter with omega_0 = 1 rad/s and the given Q, from its -3 dB points."""
-    def transfer(omega):
-        return t_bp(omega, 1.0, 1.0, 1 / q, 1 / q, 1.0, 1.0, theta_p)
-    return measure(transfer, 0.9, 1.1).q
-
-
 @pytest.mark.parametrize("q", [10, 30])
 def test_lag_raises_q_as_eq8_says(q):
     theta_p = math.radians(0.3)
-    found = shape(q, theta_p)
+    found = response_q(q, theta_p)
     assert found > q
     assert found == pytest.approx(q * tau_q(q, theta_p), rel=0.01)
 
@@ -104,7 +83,7 @@ def test_lag_raises_q_as_eq8_says(q):
 @pytest.mark.parametrize("q", [10, 30])
 def test_lead_lowers_q(q):
     theta_p = math.radians(-0.3)
-    found = shape(q, theta_p)
+    found = response_q(q, theta_p)
     assert found < q
     assert found == pytest.approx(q * tau_q(q, theta_p), rel=0.01)
 
