@@ -38,7 +38,7 @@ Every curve takes the differential peak amplitude across the OTA's inputs in vol
 Proofs
 ------
 
-The proofs are pytest cases in ``tests/test_model_proofs.py`` and run in ``make check``, which prints the Table 1 shift and the width of the amplitude loop. The figures of the Table 1 example, the sensitivity table and the sense of θp below are printed by ``python -m yanora.model.table1``, run at commit COMMIT.
+The proofs are pytest cases in ``tests/test_model_proofs.py`` and run in ``make check``, which prints the Table 1 shift and the width of the amplitude loop. The figures of the Table 1 example, the sensitivity table and the sense of θp below are printed by ``python -m yanora.model.table1``, run at commit cfbde3a.
 
 Table 1 example
 ~~~~~~~~~~~~~~~
@@ -141,10 +141,10 @@ A lag raises Q and a reversed θp lowers it, and both agree within 1%.
 Jump resonance
 ~~~~~~~~~~~~~~
 
-The reference gives its measured filter as "Q = 150 and τQ = 2.35". We read Q = 150 as the small-signal Q that was measured, enhancement included, so the Q of eq. (1) is 150/2.35 = 63.8 and eq. (8) gives θp = 0.515°. The reference gives no peak gain. We set gm4/gm5 = 1.85, which makes the distorted peak of the 0.28 Vrms frequency sweep put 0.80% THD on vo, the value at which the text of Fig. 3 places its −0.4% dip. THD follows eq. (9), 0.658% per Vrms. ``yanora.model.reference`` holds these values, and ``python -m yanora.model.figures`` prints the figures below and draws the two plots.
+The reference gives its measured filter as "Q = 150 and τQ = 2.35". We read Q = 150 as the small-signal Q that was measured, enhancement included, so the Q of eq. (1) is 150/2.35 = 63.8 and eq. (8) gives θp = 0.515°. The reference gives no peak gain. We set gm4/gm5 = 1.85, which makes the distorted peak of the 0.28 Vrms frequency sweep put 0.80% THD on vo, the value at which the text of Fig. 3 places its −0.4% dip. THD follows eq. (9), 0.658% per Vrms. ``yanora.model.reference`` holds these values, and ``python -m yanora.model.figures`` prints the figures below (run at commit cfbde3a) and draws the two plots.
 
 - The amplitude loop steps the input from 10 mVrms to 1 Vrms and back in 100 steps each way at 0.989·f0, a little below f0 as in Fig. 4. Rising, the gain jumps from 7.6 dB to 12.8 dB at 0.76 Vrms. Falling, it stays on the upper branch down to 0.72 Vrms. The up and down gains differ by up to 5.92 dB (6.61 dB against 12.53 dB at 0.72 Vrms). In its last iteration no step moved \|Vo\| by more than 4·10⁻⁵ of itself.
-- A second calculation finds the folds of the steady state without the sweep. With no conductance on vm, \|Vm\| follows from \|Vo\| alone, so each \|Vo\| fixes gm2, gm3 and gm5 and the input that holds it is a root in \|Vi\| alone. The folds lie at 0.717 Vrms and 0.758 Vrms, and the sweep jumps at the first step past each (``tests/test_model_sweep.py``).
+- A second calculation finds the folds of the steady state without the sweep. With no conductance on vm, \|Vm\| follows from \|Vo\| alone, so each \|Vo\| fixes gm2, gm3 and gm5 and the input that holds it is a root in \|Vi\| alone. The folds lie at 0.717 Vrms and 0.758 Vrms (``folds`` in ``tests/test_model_sweep.py``, run at commit cfbde3a), and the test holds the sweep to jump at the first step past each.
 - Without distortion the same steps show no loop (under 0.01 dB).
 - The frequency sweep at 0.28 Vrms, stepped upwards from 0.98·f0 to 1.01·f0, peaks at 0.99595·f0 where THD(\|Vo\|) reaches 0.80%. ω̃0 dips by 0.403% there, the dip of Fig. 3. The response without distortion peaks at f0.
 
@@ -161,7 +161,7 @@ With \|Vm\| close to \|Vo\| in this filter, THD(\|Vm\|) is close to THD(\|Vo\|) 
 Deliberate test bugs
 ~~~~~~~~~~~~~~~~~~~~
 
-Three patches in ``tests/faults`` are deliberate test bugs. ``tests/test_model_faults.py`` applies each to a copy of the package and runs the proofs on the copy, and an unpatched copy must pass them. The failures below are from one run of each patch at commit 2b1c7e0.
+Three patches in ``tests/faults`` are deliberate test bugs. ``tests/test_model_faults.py`` applies each to a copy of the package and runs the proofs on the copy, and an unpatched copy must pass them. The failures below are from one run of each patch at commit cfbde3a.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ Three patches in ``tests/faults`` are deliberate test bugs. ``tests/test_model_f
      - both senses of θp at Q = 10 and Q = 30, the Fig. 3 dip
    * - model_alpha_one
      - α = 1 whatever the THD
-     - the Table 1 example and the second point, 14 sensitivities, the amplitude loop, the Fig. 3 dip
+     - the Table 1 example with and without enhancement, the second point, 12 of the 18 sensitivities, the amplitude loop, the Fig. 3 dip
 
 Predictions from the transistor level
 -------------------------------------
@@ -188,9 +188,9 @@ The model is fed from the OTA cells of the design note "OTA cells". The α curve
 The nominal filter has C6 = 2 pF and C7 = 2 pF plus the 0.1 pF OUT load. The predictions hold 100 mVrms (141.4 mV peak) on vo at ω̃0, with \|Vm\| and \|Vi\| found from the distorted response, and give each OTA the α of its own curve at its own amplitude. Two forms are given.
 
 - eq5 is the reference's model: ω0 = √(gm2·gm3/(C6·C7)), Q = ω0·C7/gm5 and H_max = gm4/gm5, moved by θp and the α values through ``distorted_each``.
-- loaded adds what the OTA cells put on the nodes: their output conductance and the real part of their input admittance (−1 nS an input at tt) on vo and vm, their output and input capacitance (about 12 fF an input) on C7 and C6, and the lags of gm4 and gm5 (5.4° to 9.8°). Its figures are read on the ``responses`` curve with ``measure``.
+- loaded adds what the OTA cells put on the nodes: their output conductance and the real part of their input admittance (−0.5 nS to −0.8 nS an input) on vo and vm, their output and input capacitance (about 12 fF an input) on C7 and C6, and the lags of gm4 and gm5 (6.3° to 8.4° at the predicted f0). Its figures are read on the ``responses`` curve with ``measure``.
 
-``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from it at commit 2b1c7e0. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
+``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from it at commit cfbde3a. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
 
 .. list-table::
    :header-rows: 1
@@ -302,10 +302,10 @@ The nominal filter has C6 = 2 pF and C7 = 2 pF plus the 0.1 pF OUT load. The pre
      - 0.034
      - 1.3288
      - 10.19
-     - -0.05
+     - −0.05
      - 1.3272
      - 10.21
-     - -0.05
+     - −0.05
    * - fast
      - 0.5×
      - eq5
@@ -327,9 +327,9 @@ The nominal filter has C6 = 2 pF and C7 = 2 pF plus the 0.1 pF OUT load. The pre
      - 10.75
      - +0.40
 
-The loaded form is the one that the filter's transistor-level runs must meet. Its f0 sits 0.5% below the eq5 form's because of the node capacitance, and its Q and gain below because of the output conductance. At nominal bias the distortion moves f0 by −0.1% and Q by +0.2%. At half bias, where THD at 141 mV rises to about 1% in the loop OTAs and 1.8% in the damping OTA, f0 moves by −0.5% and Q by +0.4%.
+The loaded form is the one that the filter's transistor-level runs will be compared with. Its f0 sits 0.41% to 0.51% below the eq5 form's because of the node capacitance. Its Q is lower by 0.6% to 0.7% at nominal bias and by under 0.3% at half bias, and its gain by up to 0.09 dB, because the output conductance outweighs the negative input conductance and the lag of gm5. At nominal bias the distortion at 100 mVrms moves f0 by −0.12% to −0.13% and Q by +0.17%. At half bias, where THD at 141 mV rises to about 1% in the loop OTAs and 1.8% in the damping OTA, it moves f0 by −0.50% to −0.54% and Q by +0.41%.
 
-Note that the nominal capacitors put f0 near 1.23 MHz at tt, above the filter's 1 MHz. The sizing search chooses C, and ``python -m yanora.model.predict`` gives the same predictions for it once ``C6`` and ``C7`` are set to its values.
+Note that the nominal capacitors put f0 near 1.23 MHz at tt, above the filter's 1 MHz. The sizing search chooses C, and ``python -m yanora.model.predict --c6 PF --c7 PF --load PF`` gives the same predictions for its values. The role study covers 0.8 MHz to 1.4 MHz, so capacitors that put an f0 outside that range stop the script with an error that names the frequency.
 
 Limits of the model
 -------------------

@@ -147,6 +147,26 @@ def test_frequency_at_the_ends_of_the_study(frequency, passes):
             figures_at(table, frequency, "tt 1x")
 
 
+def test_capacitors_move_f0():
+    # f0 follows 1 / sqrt(C6 C7): 2.2 pF for C7 and its load against 2.1 pF
+    nominal = row(predictions(), "tt", 1.0, "eq5")
+    larger = row(predictions(c7=2.1e-12), "tt", 1.0, "eq5")
+    assert larger["c7_pf"] == pytest.approx(2.2)
+    assert larger["f0_hz"] / nominal["f0_hz"] == pytest.approx(math.sqrt(2.1 / 2.2), rel=2e-3)
+
+
+@pytest.mark.parametrize("change", [dict(c6=0), dict(c7=-1e-12), dict(load=float("nan"))])
+def test_bad_capacitors_fail(change):
+    with pytest.raises(PredictionError, match="must be a positive number"):
+        predictions(**change)
+
+
+def test_capacitors_that_put_f0_off_the_study_fail():
+    # 4 pF puts f0 near 0.62 MHz at tt, under the study's 0.8 MHz
+    with pytest.raises(PredictionError, match="off the study"):
+        predictions(c6=4e-12, c7=4e-12)
+
+
 def test_thd_file_without_a_cell(tmp_path):
     path = tmp_path / "thd.csv"
     path.write_text("".join(line for line in (DATA / "ota_thd.csv").read_text().splitlines(keepends=True)

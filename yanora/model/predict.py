@@ -32,7 +32,7 @@ ROLE_FIGURES = ("gm2_us", "gm3_us", "gm4_us", "gm5_us", "theta_p_deg", "theta4_d
                 "gout_loop_ns", "gout_gain_ns", "gout_damping_ns", "cout_loop_ff", "cout_gain_ff", "cout_damping_ff",
                 "cin_loop_inp_ff", "cin_loop_inn_ff", "cin_damping_inn_ff", "gin_loop_inp_ns", "gin_loop_inn_ns",
                 "gin_damping_inn_ns")
-COLUMNS = ("corner", "ibias_ratio", "model", "theta_p_deg", "f0_hz", "q", "gain_db", "vo_mv", "vm_mv", "vi_mv",
+COLUMNS = ("corner", "ibias_ratio", "model", "c6_pf", "c7_pf", "theta_p_deg", "f0_hz", "q", "gain_db", "vo_mv", "vm_mv", "vi_mv",
            "thd_gm2_pct", "thd_gm3_pct", "thd_gm4_pct", "thd_gm5_pct", "f0_tilde_hz", "q_tilde", "gain_tilde_db")
 
 
@@ -84,11 +84,11 @@ def figures_at(table, frequency, where):
     return {name: float(numpy.interp(frequency, frequencies, values)) for name, values in figures.items()}
 
 
-def circuit(figures, loaded):
-    """gm2 to gm5 (S), C6, C7 (F) and theta_p (rad); with loaded, also the lags of gm4 and gm5 and the OTAs'
-    admittance on vo and vm."""
+def circuit(figures, loaded, capacitors=(C6, C7 + LOAD)):
+    """gm2 to gm5 (S), C6, C7 (F, the OUT load included) and theta_p (rad); with loaded, also the lags of gm4 and
+    gm5 and the OTAs' admittance on vo and vm."""
     values = {"gm2": 1e-6 * figures["gm2_us"], "gm3": 1e-6 * figures["gm3_us"], "gm4": 1e-6 * figures["gm4_us"],
-              "gm5": 1e-6 * figures["gm5_us"], "c6": C6, "c7": C7 + LOAD, "theta_p": math.radians(figures["theta_p_deg"])}
+              "gm5": 1e-6 * figures["gm5_us"], "c6": capacitors[0], "c7": capacitors[1], "theta_p": math.radians(figures["theta_p_deg"])}
     if loaded:
         # vo holds the outputs of gm3, gm4 and gm5 and the inputs of gm2 (+) and gm5 (-); vm the output of gm2
         # and the input of gm3 (-)
@@ -113,13 +113,13 @@ def _state(curves, vo, vm, vi):
     return thds, {name: alpha(thd) for name, thd in thds.items()}
 
 
-def eq5(table, curves, where):
+def eq5(table, curves, where, capacitors):
     """The reference's model: eqs. (5) and (6) with the loop's theta_p, an alpha of each OTA, at 100 mVrms on vo."""
     vo = OUT_VRMS * math.sqrt(2)
     frequency, vm, vi = 1e6, vo, vo
     history = []
     for _ in range(PASSES * 5):
-        values = circuit(figures_at(table, frequency, where), loaded=False)
+        values = circuit(figures_at(table, frequency, where), False, capacitors)
         omega0 = math.sqrt(values["gm2"] * values["gm3"] / (values["c6"] * values["c7"]))
         q, h_max = omega0 * values["c7"] / values["gm5"], values["gm4"] / values["gm5"]
         thds, alphas = _state(curves, vo, vm, vi)
@@ -135,13 +135,13 @@ def eq5(table, curves, where):
                 found.h_max)
 
 
-def loaded_circuit(table, curves, where):
+def loaded_circuit(table, curves, where, capacitors):
     """The response of the filter's currents with the OTAs' lags and loading, alphas at 100 mVrms on vo."""
     vo = OUT_VRMS * math.sqrt(2)
     frequency, vm, vi = 1e6, vo, vo
     history = []
     for _ in range(PASSES):
-        values = circuit(figures_at(table, frequency, where), loaded=True)
+        values = circuit(figures_at(table, frequency, where), True, capacitors)
         omega0 = math.sqrt(values["gm2"] * values["gm3"] / (values["c6"] * values["c7"]))
         small = measure(lambda omega: responses(omega, **values)[0], 0.8 * omega0, 1.25 * omega0, GRID)
         frequency = small.omega_peak / (2 * math.pi)
@@ -171,8 +171,12 @@ def _row(values, f0, q, gain, vo, vm, vi, thds, f0_tilde, q_tilde, gain_tilde):
             "f0_tilde_hz": f0_tilde, "q_tilde": q_tilde, "gain_tilde_db": 20 * math.log10(gain_tilde)}
 
 
-def predictions(thd_path=THD, roles_path=ROLES):
-    """Rows of both models at each corner and at nominal and half IBIAS."""
+def predictions(thd_path=THD, roles_path=ROLES, c6=C6, c7=C7, load=LOAD):
+    """Rows of both models at each corner and at nominal and half IBIAS, capacitors in F."""
+    for name, value in (("C6", c6), ("C7", c7), ("the OUT load", load)):
+        if not math.isfinite(value) or value < 0 or (name != "the OUT load" and value == 0):
+            raise PredictionError(f"{name} = {value!r} F must be a positive number")
+    capacitors = (c6, c7 + load)
     try:
         study = load_study(thd_path)
     except CurveError as error:
@@ -191,10 +195,11 @@ def predictions(thd_path=THD, roles_path=ROLES):
                 raise PredictionError(f"{roles_path}: has no rows for {where}")
             for model, predict in (("eq5", eq5), ("loaded", loaded_circuit)):
                 try:
-                    found = predict(roles[corner, ratio], curves, where)
+                    found = predict(roles[corner, ratio], curves, where, capacitors)
                 except (CurveError, ModelError) as error:
                     raise PredictionError(f"{where} {model}: {error}") from None
-                rows.append({"corner": corner, "ibias_ratio": ratio, "model": model, **found})
+                rows.append({"corner": corner, "ibias_ratio": ratio, "model": model, "c6_pf": 1e12 * c6,
+                             "c7_pf": 1e12 * (c7 + load), **found})
     return rows
 
 
@@ -216,9 +221,12 @@ def main(argv=None):
     parser.add_argument("--thd", type=Path, default=THD, help="CSV of the OTA THD study")
     parser.add_argument("--roles", type=Path, default=ROLES, help="CSV of the OTA role study")
     parser.add_argument("--out", type=Path, default=OUT, help="CSV to write")
+    parser.add_argument("--c6", type=float, default=1e12 * C6, help="C6 in pF (default %(default)g)")
+    parser.add_argument("--c7", type=float, default=1e12 * C7, help="C7 in pF, without the OUT load (default %(default)g)")
+    parser.add_argument("--load", type=float, default=1e12 * LOAD, help="OUT load in pF (default %(default)g)")
     args = parser.parse_args(argv)
     try:
-        rows = predictions(args.thd, args.roles)
+        rows = predictions(args.thd, args.roles, 1e-12 * args.c6, 1e-12 * args.c7, 1e-12 * args.load)
     except PredictionError as error:
         sys.exit(f"error: {error}")
     write(rows, args.out, argv)
