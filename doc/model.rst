@@ -38,7 +38,7 @@ Every curve takes the differential peak amplitude across the OTA's inputs in vol
 Proofs
 ------
 
-The proofs are pytest cases in ``tests/test_model_proofs.py`` and run in ``make check``, which prints the Table 1 shift and the width of the amplitude loop. The figures of the Table 1 example, the sensitivity table and the sense of θp below are printed by ``python -m yanora.model.table1``, run at commit cfbde3a.
+The proofs are pytest cases in ``tests/test_model_proofs.py`` and run in ``make check``, which prints the Table 1 shift and the width of the amplitude loop. The figures of the Table 1 example, the sensitivity table and the sense of θp below are printed by ``python -m yanora.model.table1``, run at commit 2d16ba1.
 
 Table 1 example
 ~~~~~~~~~~~~~~~
@@ -141,10 +141,10 @@ A lag raises Q and a reversed θp lowers it, and both agree within 1%.
 Jump resonance
 ~~~~~~~~~~~~~~
 
-The reference gives its measured filter as "Q = 150 and τQ = 2.35". We read Q = 150 as the small-signal Q that was measured, enhancement included, so the Q of eq. (1) is 150/2.35 = 63.8 and eq. (8) gives θp = 0.515°. The reference gives no peak gain. We set gm4/gm5 = 1.85, which makes the distorted peak of the 0.28 Vrms frequency sweep put 0.80% THD on vo, the value at which the text of Fig. 3 places its −0.4% dip. THD follows eq. (9), 0.658% per Vrms. ``yanora.model.reference`` holds these values, and ``python -m yanora.model.figures`` prints the figures below (run at commit cfbde3a) and draws the two plots.
+The reference gives its measured filter as "Q = 150 and τQ = 2.35". We read Q = 150 as the small-signal Q that was measured, enhancement included, so the Q of eq. (1) is 150/2.35 = 63.8 and eq. (8) gives θp = 0.515°. The reference gives no peak gain. We set gm4/gm5 = 1.85, which makes the distorted peak of the 0.28 Vrms frequency sweep put 0.80% THD on vo, the value at which the text of Fig. 3 places its −0.4% dip. THD follows eq. (9), 0.658% per Vrms. ``yanora.model.reference`` holds these values, and ``python -m yanora.model.figures`` prints the figures below (run at commit 2d16ba1) and draws the two plots.
 
 - The amplitude loop steps the input from 10 mVrms to 1 Vrms and back in 100 steps each way at 0.989·f0, a little below f0 as in Fig. 4. Rising, the gain jumps from 7.6 dB to 12.8 dB at 0.76 Vrms. Falling, it stays on the upper branch down to 0.72 Vrms. The up and down gains differ by up to 5.92 dB (6.61 dB against 12.53 dB at 0.72 Vrms). In its last iteration no step moved \|Vo\| by more than 4·10⁻⁵ of itself.
-- A second calculation finds the folds of the steady state without the sweep. With no conductance on vm, \|Vm\| follows from \|Vo\| alone, so each \|Vo\| fixes gm2, gm3 and gm5 and the input that holds it is a root in \|Vi\| alone. The folds lie at 0.717 Vrms and 0.758 Vrms (``folds`` in ``tests/test_model_sweep.py``, run at commit cfbde3a), and the test holds the sweep to jump at the first step past each.
+- A second calculation finds the folds of the steady state without the sweep. With no conductance on vm, \|Vm\| follows from \|Vo\| alone, so each \|Vo\| fixes gm2, gm3 and gm5 and the input that holds it is a root in \|Vi\| alone. The folds lie at 0.717 Vrms and 0.758 Vrms (``folds`` in ``tests/test_model_sweep.py``, run at commit 2d16ba1), and the test holds the sweep to jump at the first step past each.
 - Without distortion the same steps show no loop (under 0.01 dB).
 - The frequency sweep at 0.28 Vrms, stepped upwards from 0.98·f0 to 1.01·f0, peaks at 0.99595·f0 where THD(\|Vo\|) reaches 0.80%. ω̃0 dips by 0.403% there, the dip of Fig. 3. The response without distortion peaks at f0.
 
@@ -161,7 +161,7 @@ With \|Vm\| close to \|Vo\| in this filter, THD(\|Vm\|) is close to THD(\|Vo\|) 
 Deliberate test bugs
 ~~~~~~~~~~~~~~~~~~~~
 
-Three patches in ``tests/faults`` are deliberate test bugs. ``tests/test_model_faults.py`` applies each to a copy of the package and runs the proofs on the copy, and an unpatched copy must pass them. The failures below are from one run of each patch at commit cfbde3a.
+Three patches in ``tests/faults`` are deliberate test bugs. ``tests/test_model_faults.py`` applies each to a copy of the package and runs the proofs on the copy, and an unpatched copy must pass them. The failures below are from one run of each patch at commit 2d16ba1.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The nominal filter has C6 = 2 pF and C7 = 2 pF plus the 0.1 pF OUT load. The pre
 - eq5 is the reference's model: ω0 = √(gm2·gm3/(C6·C7)), Q = ω0·C7/gm5 and H_max = gm4/gm5, moved by θp and the α values through ``distorted_each``.
 - loaded adds what the OTA cells put on the nodes: their output conductance and the real part of their input admittance (−0.5 nS to −0.8 nS an input) on vo and vm, their output and input capacitance (about 12 fF an input) on C7 and C6, and the lags of gm4 and gm5 (6.3° to 8.4° at the predicted f0). Its figures are read on the ``responses`` curve with ``measure``.
 
-``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from it at commit cfbde3a. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
+``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from it at commit 2d16ba1. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
 
 .. list-table::
    :header-rows: 1
