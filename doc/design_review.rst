@@ -49,7 +49,7 @@ First review
      - At Q = 10 and θp of 0.3°, a reversed, doubled or missing θp still lands within 20% of the fitted Q, so the τQ and hysteresis proofs cannot fail.
      - medium
      - The τQ proof also runs on a study copy with an unenhanced Q near 30. The output conductance comes from its own ``.ac``. The hysteresis proof compares gains point by point within 0.2 dB over a range with at least 0.3 dB of change, on both copies.
-     - Later: deliberate test patches that reverse θp, double it and force α to 1, each of which must fail its proof.
+     - The model's deliberate test patches that reverse θp, double it and force α to 1 (``tests/faults/model_*.patch``), each applied by ``tests/test_model_faults.py`` to a copy of the package. Each fails the model's proofs of the sense of θp, the Fig. 3 dip or the Table 1 example (design note "Nonlinear model"). The model side of the τQ proof, at Q = 10 and Q = 30, and of the hysteresis proof is built, and the model's loaded predictions take the output conductance from the role study's ``.ac`` (``doc/data/ota_roles.csv``), not from a Q fit. Later: the same patches against the τQ and hysteresis proofs on the transistor-level filter and its Q = 30 copy.
    * - R8
      - ``.four`` analyses the last period of the fundamental it is given, so "ten cycles" at f0/10 would miss 2f0 and 3f0 and read near zero.
      - medium
