@@ -140,3 +140,12 @@ def test_measure_refuses_a_range_that_misses_a_point(low, high, message):
 def test_measure_refuses_a_response_that_is_not_finite():
     with pytest.raises(ModelError, match="finite"):
         measure(lambda omega: float("nan"), 0.8, 1.2)
+
+
+@pytest.mark.parametrize("heights", [(1.0, 0.5), (0.5, 1.0)])
+def test_measure_takes_the_higher_of_two_peaks(heights):
+    first, second = eq1(50, heights[0]), eq1(50, heights[1])
+    transfer = lambda omega: first(omega) + second(omega / 1.2)
+    found = measure(transfer, 0.9, 1.35)
+    assert found.omega_peak == pytest.approx(1.0 if heights[0] > heights[1] else 1.2, rel=1e-3)
+    assert found.q == pytest.approx(50, rel=0.02)

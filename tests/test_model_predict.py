@@ -173,3 +173,17 @@ def test_thd_file_without_a_cell(tmp_path):
                             if not line.startswith("ota_gain,fast,")))
     with pytest.raises(PredictionError, match="no THD curve"):
         predictions(thd_path=path)
+
+
+# SETTLING
+@pytest.mark.parametrize("change, passes", [(0.9e-6, True), (1.1e-6, False)])
+@pytest.mark.parametrize("where", [0, 2])
+def test_settling_just_inside_and_past_its_limit(change, passes, where):
+    last = [1.0, 1.0, 1.0]
+    last[where] = 1.0 + change
+    history = [(1.0, 1.0, 1.0), tuple(last)]
+    if passes:
+        predict._settled(history, "tt 1x")
+    else:
+        with pytest.raises(PredictionError, match="still moved"):
+            predict._settled(history, "tt 1x")
