@@ -106,9 +106,10 @@ def test_rows_in_any_order(tmp_path):
 @pytest.mark.parametrize("rows, head, message", [
     (ROWS[:1] + ["ota_loop,tt,1,100,1,0.001,0,0"] + ROWS[2:], HEAD, "not monotonic"),
     (ROWS + ["ota_loop,tt,1,100,1,0.3,0,0"], HEAD, "twice"),
-    (ROWS[:1] + ["ota_loop,tt,1,1OO,1,0.2,0,0"] + ROWS[2:], HEAD, "cannot parse"),
-    (ROWS[:1] + ["ota_loop,tt,1,100,1,0.2,0,0,7"] + ROWS[2:], HEAD, "too many or too few"),
-    (ROWS[:1] + ["ota_loop,tt,1,100"] + ROWS[2:], HEAD, "too many or too few"),
+    (ROWS[:1] + ["ota_loop,tt,1,1OO,1,0.2,0,0"] + ROWS[2:], HEAD, "line 4: cannot parse"),
+    (ROWS[:1] + ["ota_loop,tt,1,100,1,0.2,0,0,7"] + ROWS[2:], HEAD, "line 4: has 9 fields, not 8"),
+    (ROWS[:1] + ["ota_loop,tt,1,100"] + ROWS[2:], HEAD, "line 4: has 4 fields, not 8"),
+    (ROWS[:1] + [""] + ROWS[2:], HEAD, "line 4: has 0 fields, not 8"),
     (ROWS[:1] + ["ota_loop,tt,1,100,1,150,0,0"] + ROWS[2:], HEAD, "fraction"),
     (ROWS, HEAD.replace("thd_pct", "thd"), "lacks the columns thd_pct"),
     ([], HEAD, "no rows"),

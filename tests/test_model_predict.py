@@ -113,8 +113,8 @@ def first_row(text, edit):
 @pytest.mark.parametrize("change, message", [
     (lambda text: "", "empty"),
     (lambda text: text.replace("gm5_us", "gm_5"), "lacks the columns gm5_us"),
-    (lambda text: first_row(text, lambda line: line.replace(",", ",x", 4)), "cannot parse"),
-    (lambda text: first_row(text, lambda line: line.rstrip("\n") + ",1\n"), "too many or too few"),
+    (lambda text: first_row(text, lambda line: line.replace(",", ",x", 4)), "line 3: cannot parse"),
+    (lambda text: first_row(text, lambda line: line.rstrip("\n") + ",1\n"), "line 3: has 23 fields, not 22"),
     (lambda text: first_row(text, lambda line: line.replace(line.split(",")[5], "nan", 1)), "not finite"),
     (lambda text: "".join(line for line in text.splitlines(keepends=True) if not line.startswith("slow,0.5,")),
      "no rows for slow 0.5x"),

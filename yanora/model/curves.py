@@ -86,8 +86,32 @@ class TableCurve:
         return _fraction(float(numpy.exp(self._log(math.log(min(peak, self.last))))), where)
 
 
-# STUDY FILE
+# STUDY FILES
 COLUMNS = ("cell", "corner", "ibias_ratio", "amplitude_mv", "thd_pct")
+
+
+def read_table(path, columns, error):
+    """(where, row) for every row of a study CSV whose '#' lines are its generator's, where naming the file's line.
+
+    A missing or empty file, a missing column and a row of the wrong field count raise error.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise error(f"{path}: cannot read ({failure.strerror})") from None
+    numbered = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if not line.startswith("#")]
+    if not numbered or not numbered[0][1].strip():
+        raise error(f"{path}: is empty")
+    header = next(csv.reader([numbered[0][1]]))
+    missing = [column for column in columns if column not in header]
+    if missing:
+        raise error(f"{path}: lacks the columns {', '.join(missing)}")
+    for (number, _), fields in zip(numbered[1:], csv.reader(line for _, line in numbered[1:])):
+        where = f"{path} line {number}"
+        if len(fields) != len(header):
+            raise error(f"{where}: has {len(fields)} fields, not {len(header)}")
+        yield where, dict(zip(header, fields))
 
 
 def load_study(path):
@@ -97,23 +121,8 @@ def load_study(path):
     in %, as the study writes them.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CurveError(f"{path}: cannot read ({error.strerror})") from None
-    lines = [line for line in text.splitlines() if not line.startswith("#")]
-    if not lines or not lines[0].strip():
-        raise CurveError(f"{path}: is empty")
-    reader = csv.DictReader(lines)
-    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
-    if missing:
-        raise CurveError(f"{path}: lacks the columns {', '.join(missing)}")
-
     points = {}
-    for number, row in enumerate(reader, start=2):
-        where = f"{path} line {number}"
-        if None in row or None in row.values():
-            raise CurveError(f"{where}: has {len(row.get(None) or [])} fields too many or too few")
+    for where, row in read_table(path, COLUMNS, CurveError):
         try:
             key = (row["cell"], row["corner"], float(row["ibias_ratio"]))
             amplitude = float(row["amplitude_mv"]) / 1000

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from .curves import CurveError, load_study
+from .curves import CurveError, load_study, read_table
 from .equations import ModelError, alpha, distorted_each, measure, responses
 
 MODULE = "yanora.model.predict"
@@ -44,27 +44,14 @@ class PredictionError(ValueError):
 def load_roles(path=ROLES):
     """The role study's figures by (corner, ibias_ratio), each as a sorted frequency array and one array a figure."""
     path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    except OSError as error:
-        raise PredictionError(f"{path}: cannot read ({error.strerror})") from None
-    if not lines or not lines[0].strip():
-        raise PredictionError(f"{path}: is empty")
-    reader = csv.DictReader(lines)
-    missing = [name for name in ("corner", "ibias_ratio", "frequency_hz", *ROLE_FIGURES)
-               if name not in (reader.fieldnames or [])]
-    if missing:
-        raise PredictionError(f"{path}: lacks the columns {', '.join(missing)}")
     points = {}
-    for number, row in enumerate(reader, start=2):
-        if None in row or None in row.values():
-            raise PredictionError(f"{path} line {number}: has too many or too few fields")
+    for where, row in read_table(path, ("corner", "ibias_ratio", "frequency_hz", *ROLE_FIGURES), PredictionError):
         try:
             values = {name: float(row[name]) for name in ("ibias_ratio", "frequency_hz", *ROLE_FIGURES)}
         except ValueError as error:
-            raise PredictionError(f"{path} line {number}: cannot parse ({error})") from None
+            raise PredictionError(f"{where}: cannot parse ({error})") from None
         if not all(math.isfinite(value) for value in values.values()):
-            raise PredictionError(f"{path} line {number}: holds a value that is not finite")
+            raise PredictionError(f"{where}: holds a value that is not finite")
         points.setdefault((row["corner"], values["ibias_ratio"]), []).append(values)
     tables = {}
     for key, rows in points.items():
