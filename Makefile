@@ -33,9 +33,9 @@ layouts:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/tmp/layouts && TMPDIR=$(CURDIR)/build/tmp/layouts $(KLAYOUT) -zz -r yanora/layout/build.py -rd out=build/gds$(if $(CELLS), -rd cells=$(CELLS))
 
-# The primitives and the OTA cells, with the study copy of ota_damping whose tail is halved
+# The primitives, the OTA cells with the study copy of ota_damping whose tail is halved, and the filter
 netlists: $(STAMP)
-	$(PYTHON) -m yanora.netlist build/cells --design design/primitives.toml --ota design/ota.toml
+	$(PYTHON) -m yanora.netlist build/cells --design design/primitives.toml --ota design/ota.toml --bandpass design/bandpass.toml
 
 # SIGN-OFF AND TESTS
 signoff: $(STAMP) layouts netlists

@@ -6,10 +6,18 @@ import pytest
 from yanora.sim import SimError, corner_lines, run
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
 
 
 def test_figure_of_a_divider(tmp_path):
     assert run(CASES / "runner_divider.sp", ["ratio"], tmp_path)["ratio"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_root_in_a_deck_is_the_project_root(tmp_path):
+    figures = run(CASES / "runner_root.sp", ["ratio"], tmp_path)
+    assert figures["ratio"] == pytest.approx(0.25, rel=1e-9)
+    deck = next(tmp_path.glob("runner_root-*")) / "deck.sp"
+    assert f"source {ROOT}/tests/cases/runner_root.ngs" in deck.read_text()
 
 
 def test_each_run_has_its_own_folder(tmp_path):

@@ -89,6 +89,7 @@ from .primitives import (  # noqa: E402
     interdigitated, make, make_record, mirror_order, spread, top_metal_width, unit_capacitance,
 )
 from .ota import CELLS, OTA, PARTS, Ota, OtaBias, halve_on_grid, load_ota, make_cell, tail_halved  # noqa: E402, F401
+from .bandpass import BANDPASS, Bandpass, load_bandpass, make_bandpass, quarter_cut  # noqa: E402, F401
 
 
 def load(source=PRIMITIVES):

@@ -11,6 +11,7 @@ POINTS = set(product((-1, 1), repeat=3))
 
 POINT = re.compile(r"^headroom point inp (-?1) inn (-?1) out (-?1)$")
 END = "headroom end"
+TRIMMED = "headroom trimmed"
 # show prints each device as four lines: its name, its model, vds and vdss. Only the kit MOS
 # have the two values, and every other device prints UNSET for both.
 DEVICE = re.compile(r"^(\S+):$")
@@ -93,8 +94,25 @@ def headroom(text, source="log"):
     return result
 
 
+def trimmed(text, source="log"):
+    """(smallest |vds| - |vdss| in mV, its device) over the one table of the tune bench."""
+    lines = text.splitlines()
+    starts = [number for number, line in enumerate(lines) if line.strip() == TRIMMED]
+    if not starts:
+        raise HeadroomError(f"{source} holds no '{TRIMMED}' table")
+    if len(starts) > 1:
+        raise HeadroomError(f"{source}, line {starts[1] + 1}: a second '{TRIMMED}' table")
+    rows = _table(lines, starts[0] + 1, source)
+    if not rows:
+        raise HeadroomError(f"{source}: the '{TRIMMED}' table holds no kit MOS")
+    return min((1000 * (vds - vdss), device) for device, vds, vdss in rows)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    single = argv[:1] == ["--single"]
+    if single:
+        argv = argv[1:]
     if argv:
         log = Path(argv[0])
     elif os.environ.get("SIGNOFF_DIR"):
@@ -105,10 +123,17 @@ def main(argv=None):
     try:
         if not log.is_file():
             raise HeadroomError(f"{log} does not exist")
-        result = headroom(log.read_text(errors="replace"), str(log))
+        text = log.read_text(errors="replace")
+        result = trimmed(text, str(log)) if single else headroom(text, str(log))
     except HeadroomError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    if single:
+        margin, device = result
+        print(f"headroom_mv = {margin:.3f}")
+        print(f"  least in {device}")
+        return 0
 
     for name, (margin, device, point) in result.items():
         side = dict(zip(("inp", "inn", "out"), ("high" if sign > 0 else "low" for sign in point)))

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .. import kit
 
+ROOT = Path(__file__).resolve().parents[2]
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 
@@ -36,7 +37,11 @@ def corner_lines(process, vdd, temp, cap="typ", res="typ", mismatch=False, seed=
 
 
 def run(deck, figures, parent, lines=(), cells=()):
-    """Run deck with lines and cell includes put after its title; return its printed figures."""
+    """Run deck with lines and cell includes put after its title; return its printed figures.
+
+    $ROOT in the deck becomes the project's root, as signoff writes it, so that a deck can source the shared control
+    scripts in benches/.
+    """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SimError("ngspice is not on the PATH")
@@ -46,6 +51,7 @@ def run(deck, figures, parent, lines=(), cells=()):
     spiceinit = kit.path(kit.SPICEINIT).read_text()
     deck = Path(deck)
     title, _, body = deck.read_text().partition("\n")
+    body = body.replace("$ROOT", str(ROOT))
 
     # RUN FOLDER
     Path(parent).mkdir(parents=True, exist_ok=True)
