@@ -58,7 +58,8 @@ check: signoff rules test pending
 
 # STUDIES
 # Outside CI: THD curves of the OTA cells, the degeneration trade-off of the loop OTA and the OTA cells in
-# their filter roles, written to doc/data, then the nonlinear model's predictions from them and its plots.
+# their filter roles, written to doc/data, then the nonlinear model's predictions from them and its plots,
+# and the mismatch of two loop OTAs on one bias cell.
 # JOBS ngspice runs at once, one thread each.
 JOBS ?= 2
 
@@ -68,6 +69,7 @@ study: $(STAMP)
 	$(PYTHON) -m yanora.study.ota_roles --jobs $(JOBS)
 	$(PYTHON) -m yanora.model.predict
 	$(PYTHON) -m yanora.model.figures
+	$(PYTHON) -m yanora.study.loop_mismatch --jobs $(JOBS)
 
 # Outside CI: eight layout builds at once, five rounds, with a temp folder each and then with the shared one.
 klayout-race:

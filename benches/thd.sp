@@ -39,15 +39,18 @@ set thd_target = 0.141421
 foreach thd_pass 1 2
 
   * bias
+  * trim.ngs leaves the peak variables of the trimmed circuit, and the nominal bias needs f0 and
+  * the phasors alone.
   if $thd_pass = 1
     alterparam ibias_ratio=1
     reset
     set thd_ratio = 1
+    set peak_f0_only
+    source $ROOT/benches/peak.ngs
   else
     source $ROOT/benches/trim.ngs
     set thd_ratio = $trim_ratio
   end
-  source $ROOT/benches/peak.ngs
   op
   let level = v(out)
   set thd_out_dc = "$&level"

@@ -24,17 +24,17 @@ First review
      - The tuning range was computed the wrong way round, and an untrimmed slow corner at 0.82 MHz needs about twice the bias current, which breaks the trimmed supply row at 100 µA nominal.
      - high
      - Tuning range 0.4 to 2.5 times nominal, tuning exponent at least 0.3, nominal supply at most 80 µA, and the trimmed supply held at the slow corner by the sizing search.
-     - Later: the unit test of the trim factor (2.10 and 0.54 at an exponent of 0.3, both orders) and the supply_trimmed row at slow. Neither exists yet.
+     - Revised by measurement. The budgets now in force are those of ``signoff/ota.toml``: an IBIAS range of 0.25 to 4 times nominal, Gm at 4× at least 1.25 times Gm at 1× at tt and 1.30 times at slow, Gm at 0.25× at most 0.80 times at tt and fast, a Gm window of 1.18 from end to end at nominal bias, and at most 50 µA of supply at nominal bias. On the filter schematic the ``tune`` bench trims slow to 2.28× and fast to 0.50× (supply_trimmed row, at most 200 µA at 3.3 V), see the design note "Bandpass filter". Later: the unit test of the sizing search's trim factor.
    * - R3
      - Headroom was budgeted at nominal bias. At the trimmed slow corner the tails leave saturation and f0 stalls below 0.995 MHz.
      - high
      - One degeneration resistor between split sources with a tail half under each side, so the resistor carries no DC. 100 mV of headroom held at 2.5 times IBIAS at slow and at slow and cold.
-     - The OTA row ota:spec:headroom (``signoff/ota.toml``): the least Vds − Vdsat over every device of the three OTA cells and the bias cell, with each input and the output at VCM ± 141 mV in all eight combinations and the cascode biases from ota_bias, at least 100 mV at 4× IBIAS at every corner (108.5 mV at slow on the schematic). The budget now stands at 4×, the top of the trim range, rather than 2.5×. Later: headroom_mv of the ``tune`` bench at its final bias, and the slow and cold crossing (pending row yanora:study:crossings).
+     - The OTA row ota:spec:headroom (``signoff/ota.toml``): the least Vds − Vdsat over every device of the three OTA cells and the bias cell, with each input and the output at VCM ± 141 mV in all eight combinations and the cascode biases from ota_bias, at least 100 mV at 4× IBIAS at every corner (104.7 mV at slow on the schematic, in the loop load's cascode). The budget now stands at 4×, the top of the trim range, rather than 2.5×. On the filter, the project row headroom holds headroom_mv of the ``tune`` bench, the least margin over every device at the trimmed bias, to at least 100 mV at every corner (118.9 mV at fast on the schematic). Later: the slow and cold crossing (pending row yanora:study:crossings).
    * - R4
      - With gm5 set to ω0·C/10 the realised Q is about 9.5, and halving gm5's tail gives Q 11.2 to 11.4, inside the 11.5 limit, so the planted fault is not caught.
      - medium
      - gm5 is sized below gm4 by the loading so that the realised Q is 9.8 to 10.3 at tt, with a tail width per damping instance. The sizing search predicts the faulted Q and asks for at least 11.85 at one corner.
-     - Later: the gm5_tail_halved fault at three corners, and a sizing test with the loading at its budget edge.
+     - The gm5_tail_halved fault (``tests/faults/gm5_tail_halved.patch``, which halves the tail finger width of ota_damping in the OTA records) in ``signoff run signoff/bandpass.toml``. It is caught by spec:q on the schematic at all three corners, with the faulted Q given in the design note "Bandpass filter". Later: a sizing test with the loading at its budget edge.
    * - R5
      - Output conductance was charged to Q alone and stated at nominal bias, while gain follows Q and the conductance grows faster than Gm under trim, so gain_trimmed reads −1.06 dB to −1.62 dB at slow.
      - medium
@@ -54,7 +54,7 @@ First review
      - ``.four`` analyses the last period of the fundamental it is given, so "ten cycles" at f0/10 would miss 2f0 and 3f0 and read near zero.
      - medium
      - ``.four`` at this run's f0 over the last period, after 12 time constants, with a maximum step of 1/(400·f0).
-     - Later: the same measurement on a B-source waveform with 1% HD2 and 1% HD3, which must read 1.41%, and on a pure sine, which must read under 0.01%.
+     - The ``thd`` bench on ideal stand-ins in ``tests/test_bandpass_thd.py``: a B-source waveform with 1% HD2 and 1% HD3 reads 1.41%, and a pure sine under 0.01%. The bench analyses the last of 21 periods at this run's f0 and steps at most 1/(100·f0), held against 60 periods from rest at 1/(200·f0) (fifth review, V5).
 
 Second review
 -------------
@@ -74,22 +74,22 @@ The second review worked its cases from the plan alone. The filter is not built 
      - The ``thd`` bench runs only at nominal bias. At the fast corner on its budget, trimming to 1.0 MHz takes IBIAS down to about 0.61 of nominal while the input stays at 141 mV peak, so the third-order error rises 2.2 to 2.8 times. A filter that reads 0.5% at nominal bias reads 1.1% to 1.4% at 1 MHz and still passes every row.
      - medium
      - The ``thd`` bench will measure at nominal bias and at the bias that gives 1.0 MHz, and print the larger as thd_pct. The sizing search will hold both.
-     - On the OTA cells, the rows hd3_loop, hd3_gain and hd3_damping hold HD3 at 141 mV peak at 0.5× and 1× IBIAS at every corner, and theta_loop_fast holds the excess phase at the fast corner from 0.5× to 1×. On the filter, not built yet: pending rows bandpass:spec:thd, bandpass:spec:thd_mc and yanora:sizing:optuna carry the rule.
+     - On the OTA cells, the rows hd3_loop, hd3_gain and hd3_damping hold HD3 at 141 mV peak at 0.5× and 1× IBIAS at every corner, and theta_loop_fast holds the excess phase at the fast corner from 0.5× to 1×. On the filter schematic, the ``thd`` bench prints as thd_pct the larger of the THD at nominal bias and at the bias that gives 1.0 MHz, and the rows thd, thd_mc and the project's thd_mc_fast read it (``signoff/bandpass.toml``). Pending row yanora:sizing:optuna carries the rule into the search.
    * - S2
      - OUT is the resonator node, so any load capacitance adds to C7. A 0.5 pF load lowers f0 by 1/√1.25 and raises Q by 1.118, which puts the slow corner at 0.73 MHz, beyond the 2.5 times trim range, and Q at 11.5.
      - medium
      - The filter will state an OUT load capacitance range in its port table and datasheet, every filter bench will carry the nominal load, the sizing search will count it in C7, and both ends of the range will be run.
-     - Not built yet. Pending rows yanora:cell:bandpass, bandpass:spec:f0 and bandpass:spec:tuning carry the rule.
+     - Every filter bench carries ``.param cload=0.1p`` on OUT, and the filter record counts it in C7. The f0 row is held at 0.1 pF (see W1). The project row tuning_load holds the trim at 0 pF and 0.2 pF, and f0_load prints the untrimmed f0 there. The port table of the design note "Bandpass filter" states the range.
    * - S3
      - Every OTA is referred to VCM while C6 and C7 return to VSS. With ripple v on VCM and IN, the node equations at f0 (C6 = C7, gm2 = gm3 = ω0·C, gm5 = gm3/10) give vo = (11 − 10j)·v, about 15 times. A high-value divider on VCM therefore lets a few millivolts of supply ripple reach OUT at tens of millivolts.
      - medium
      - The filter will have a VCM-to-OUT ``.ac`` bench, and its port table and datasheet will state the largest VCM ripple and source impedance, with the filter benches run at that impedance.
-     - Not built yet. Pending row yanora:cell:bandpass carries the rule.
+     - The ``vcm`` bench (``benches/vcm.sp``) prints the ripple gain at f0, the largest ripple and the largest source resistance, held against an ideal biquad by hand in ``tests/test_bandpass_small_benches.py``. The study deck ``benches/study/vcm_return.sp`` weighs the return of C6 and C7 to VCM. Both are in the design note "Bandpass filter".
    * - S4
      - ``alterparam`` takes effect only after ``reset``, which reads the deck again. If that redrew the mismatch, each step of the trim search in tuning_mc would measure another chip.
      - medium
      - None needed under signoff, which sets ``.option seed`` for each sample, and under a fixed seed the re-read draws the same mismatch again (see the mismatch-across-reset study). Our own Monte Carlo runs must set a seed for each sample in the same way. The ``tune`` bench will carry the repeat check.
-     - The mismatch-across-reset study (``benches/study/mismatch_reset.sp``). Later: the tune bench's own check that returning to the first bias repeats the first f0, on pending row bandpass:spec:tuning_mc.
+     - The mismatch-across-reset study (``benches/study/mismatch_reset.sp``). The ``tune`` bench prints f0_repeat_hz, the f0 on return to nominal bias after the search less the first f0, and the project row tune_repeat holds it within 1 kHz over 20 samples at tt.
 
 Third and fourth reviews: the OTA budgets
 -----------------------------------------
@@ -124,3 +124,38 @@ The third look at the OTA and a review of it, both outside the project, changed 
    * - U5
      - The headroom row swung only the output, while an input at VCM ± 141 mV takes about 120 mV off the pair's margin.
      - headroom swings each input and the output to VCM ± 141 mV in all eight combinations, with the cascode biases from ota_bias.
+
+Fifth review: the landed OTA cells in a filter
+----------------------------------------------
+
+The fifth review wired the landed OTA cells as the plan's filter. Its cases are now held on the filter schematic, ``cells/bandpass.spice``, by ``signoff/bandpass.toml``. The figures are in the design note "Bandpass filter". W2 and W4 belong to the τQ and hysteresis proofs, which are not built yet (pending rows yanora:proof:tau_q and yanora:proof:hysteresis).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - ID
+     - Failing case
+     - Row, run or test that covers it
+   * - V1
+     - Scaled from the small-signal gain alone, OUT reads 11% low at the fast trimmed bias and understates THD.
+     - The ``thd`` bench rescales the input in up to three further runs until OUT is within 3% of 141.4 mV peak, and voids the run otherwise. At the fast trimmed bias OUT goes from 125.5 mV to 135.6 mV and 140.9 mV. ``tests/test_bandpass_thd.py`` holds a compressive stand-in that must land within 3%, and OUT just inside and outside 3%.
+   * - V3
+     - With the cmim corners the untrimmed f0 spans 1.43 end to end, so a tt f0 of 1.0 MHz fails at fast.
+     - The f0 row at three corners on the schematic: 0.8358 MHz to 1.1879 MHz, with the tt f0 of 0.9924 MHz 1.7% above the centre of 0.9759 MHz for the wiring that extraction adds. The c6_quarter_cut fault fails it at fast.
+   * - V4
+     - THD binds at the fast corner's trimmed bias.
+     - The thd row, whose figure is the larger of nominal and trimmed bias: 0.749% at fast and 0.50× IBIAS. THD at the large-signal peak waits for the large-signal study of the proofs.
+   * - V5
+     - A 60-period transient of the filter is too slow for thd_mc in CI.
+     - The ``thd`` bench starts from ``.ic`` at the linear steady state and settles 20 periods at a step of at most 1/(100·f0). ``tests/test_bandpass_thd.py`` holds it against ``benches/study/thd_long.sp``, 60 periods from rest at 1/(200·f0), within 2% at tt (−0.48%) and at the fast trimmed bias (+0.32%).
+   * - W1
+     - The f0 row at 0 pF and 0.2 pF of OUT load leaves ±0.2% for the centring.
+     - The f0 row is held at 0.1 pF. The project row tuning_load holds the trim at 0 pF and 0.2 pF (0.99976 MHz to 1.00031 MHz), and the stretch row f0_load prints the untrimmed f0 there (0.8214 MHz to 1.2140 MHz).
+   * - W3
+     - The loop OTA's offset adds second harmonic at the fast trimmed bias, and thd_mc draws mismatch only at tt.
+     - The project row thd_mc_fast, 20 samples at the fast corner. It misses on the schematic: 6 of 20 samples read over 1%, worst 1.50%, because samples whose f0 sits high trim deeper. It is listed under bandpass:spec:thd_mc in the pending list, with the lever that the sizing search must take.
+   * - W5
+     - One ``units`` field for A and B of an array ties a cut of C6 to C7.
+     - C6 and C7 are cap_array records of their own in ``design/bandpass.toml``, C6 with 16 units a side. ``tests/test_bandpass_records.py`` holds that a quarter cut leaves a valid record and C7 alone, and the c6_quarter_cut fault fails spec:f0 (1.370 MHz at fast).
+

@@ -188,9 +188,9 @@ The model is fed from the OTA cells of the design note "OTA cells". The α curve
 The nominal filter has C6 = 2 pF and C7 = 2 pF plus the 0.1 pF OUT load. The predictions hold 100 mVrms (141.4 mV peak) on vo at ω̃0, with \|Vm\| and \|Vi\| found from the distorted response, and give each OTA the α of its own curve at its own amplitude. Two forms are given.
 
 - eq5 is the reference's model: ω0 = √(gm2·gm3/(C6·C7)), Q = ω0·C7/gm5 and H_max = gm4/gm5, moved by θp and the α values through ``distorted_each``.
-- loaded adds what the OTA cells put on the nodes: their output conductance and the real part of their input admittance (−0.5 nS to −0.8 nS an input) on vo and vm, their output and input capacitance (about 12 fF an input) on C7 and C6, and the lags of gm4 and gm5 (6.3° to 8.4° at the predicted f0). Its figures are read on the ``responses`` curve with ``measure``.
+- loaded adds what the OTA cells put on the nodes: their output conductance and the real part of their input admittance (−0.5 nS to −0.8 nS an input) on vo and vm, their output and input capacitance (about 12 fF an input) on C7 and C6, and the lags of gm4 and gm5 (6.3° to 8.5° at the predicted f0). Its figures are read on the ``responses`` curve with ``measure``.
 
-``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from it at commit 2d16ba1. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
+``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from its run at commit 5ef4ee3 plus the load cascode change. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
 
 .. list-table::
    :header-rows: 1
@@ -209,125 +209,125 @@ The nominal filter has C6 = 2 pF and C7 = 2 pF plus the 0.1 pF OUT load. The pre
    * - tt
      - 1×
      - eq5
-     - 0.101
-     - 1.2347
-     - 10.41
+     - 0.104
+     - 1.2348
+     - 10.42
      - +0.14
-     - 1.2331
-     - 10.43
+     - 1.2332
+     - 10.44
      - +0.14
    * - tt
      - 1×
      - loaded
-     - 0.100
-     - 1.2286
+     - 0.104
+     - 1.2285
      - 10.35
-     - +0.06
-     - 1.2270
-     - 10.37
+     - +0.05
+     - 1.2269
+     - 10.36
      - +0.06
    * - tt
      - 0.5×
      - eq5
-     - 0.337
-     - 1.0148
-     - 10.87
-     - +0.52
-     - 1.0095
-     - 10.91
+     - 0.342
+     - 1.0149
+     - 10.88
      - +0.53
+     - 1.0096
+     - 10.93
+     - +0.54
    * - tt
      - 0.5×
      - loaded
-     - 0.336
+     - 0.340
      - 1.0106
      - 10.87
      - +0.49
-     - 1.0054
-     - 10.91
+     - 1.0053
+     - 10.92
      - +0.50
    * - slow
      - 1×
      - eq5
-     - 0.158
-     - 1.1401
-     - 10.55
-     - +0.23
-     - 1.1386
-     - 10.57
-     - +0.23
+     - 0.163
+     - 1.1402
+     - 10.56
+     - +0.24
+     - 1.1387
+     - 10.58
+     - +0.24
    * - slow
      - 1×
      - loaded
-     - 0.158
-     - 1.1345
+     - 0.162
+     - 1.1344
      - 10.47
      - +0.14
-     - 1.1330
+     - 1.1329
      - 10.49
      - +0.14
    * - slow
      - 0.5×
      - eq5
-     - 0.385
-     - 0.9186
-     - 11.00
-     - +0.60
-     - 0.9140
-     - 11.04
-     - +0.62
+     - 0.390
+     - 0.9187
+     - 11.01
+     - +0.61
+     - 0.9142
+     - 11.06
+     - +0.63
    * - slow
      - 0.5×
      - loaded
-     - 0.383
+     - 0.388
      - 0.9148
-     - 10.97
+     - 10.98
      - +0.56
-     - 0.9103
+     - 0.9102
      - 11.02
      - +0.57
    * - fast
      - 1×
      - eq5
-     - 0.035
-     - 1.3356
-     - 10.26
+     - 0.037
+     - 1.3357
+     - 10.27
      - +0.03
-     - 1.3340
+     - 1.3341
      - 10.28
      - +0.03
    * - fast
      - 1×
      - loaded
-     - 0.034
-     - 1.3288
+     - 0.037
+     - 1.3287
      - 10.19
-     - −0.05
-     - 1.3272
+     - −0.06
+     - 1.3271
      - 10.21
-     - −0.05
+     - −0.06
    * - fast
      - 0.5×
      - eq5
-     - 0.279
-     - 1.1230
-     - 10.71
+     - 0.282
+     - 1.1232
+     - 10.72
      - +0.42
-     - 1.1170
+     - 1.1171
      - 10.76
      - +0.43
    * - fast
      - 0.5×
      - loaded
-     - 0.278
+     - 0.281
      - 1.1183
      - 10.71
      - +0.39
-     - 1.1123
+     - 1.1122
      - 10.75
      - +0.40
 
-The loaded form is the one that the filter's transistor-level runs will be compared with. Its f0 sits 0.41% to 0.51% below the eq5 form's because of the node capacitance. Its Q is lower by 0.6% to 0.7% at nominal bias and by under 0.3% at half bias, and its gain by up to 0.09 dB, because the output conductance outweighs the negative input conductance and the lag of gm5. At nominal bias the distortion at 100 mVrms moves f0 by −0.12% to −0.13% and Q by +0.17%. At half bias, where THD at 141 mV rises to about 1% in the loop OTAs and 1.8% in the damping OTA, it moves f0 by −0.50% to −0.54% and Q by +0.41%.
+The loaded form is the one that the filter's transistor-level runs will be compared with. Its f0 sits 0.42% to 0.53% below the eq5 form's because of the node capacitance. Its Q is lower by 0.7% to 0.8% at nominal bias and by under 0.3% at half bias, and its gain by up to 0.10 dB, because the output conductance outweighs the negative input conductance and the lag of gm5. At nominal bias the distortion at 100 mVrms moves f0 by −0.12% to −0.13% and Q by +0.17%. At half bias, where THD at 141 mV rises to about 1% in the loop OTAs and 1.8% in the damping OTA, it moves f0 by −0.50% to −0.54% and Q by +0.41% to +0.42%.
 
 Note that the nominal capacitors put f0 near 1.23 MHz at tt, above the filter's 1 MHz. The sizing search chooses C, and ``python -m yanora.model.predict --c6 PF --c7 PF --load PF`` gives the same predictions for its values. The role study covers 0.8 MHz to 1.4 MHz, so capacitors that put an f0 outside that range stop the script with an error that names the frequency.
 

@@ -73,18 +73,37 @@ def tune(folder, name, devices=False, deck=BENCH):
     return run(deck, FIGURES, folder, lines, [LAW, DEVICES if devices else NO_DEVICE])
 
 
+def magnitude(name, ratio, frequency):
+    """|v(out)| of the stand-in for 1 V at IN: (gm4 / C7) s / (s^2 + (gm5 / C7) s + gm2 gm3 / (C6 C7))."""
+    s = 2j * math.pi * frequency
+    return abs(gm(name, 4, ratio) / C7 * s / (s * s + gm(name, 5, ratio) / C7 * s + gm(name, 2, ratio) * gm(name, 3, ratio) / (C6 * C7)))
+
+
+def skew(name, ratio):
+    """The side test of trim.ngs: |v| at 1.01 MHz less |v| at 1.0 MHz / 1.01, over their sum."""
+    above, below = magnitude(name, ratio, 1.01e6), magnitude(name, ratio, 990.099e3)
+    return (above - below) / (above + below)
+
+
 def bisection(name):
-    """The search of trim.ngs on the hand law: the end of its last bracket nearer 1.0 MHz, and which end."""
+    """The search of trim.ngs on the hand law: the end of its last bracket nearer 1.0 MHz by the skew, and which end."""
     low, high = math.log(0.25), math.log(4)
     for _ in range(10):
         middle = (low + high) / 2
-        if f0(name, math.exp(middle)) < 1e6:
+        if skew(name, math.exp(middle)) < 0:
             low = middle
         else:
             high = middle
-    if 1e6 - f0(name, math.exp(low)) < f0(name, math.exp(high)) - 1e6:
+    if -skew(name, math.exp(low)) < skew(name, math.exp(high)):
         return math.exp(low), "low"
     return math.exp(high), "high"
+
+
+@pytest.mark.parametrize("name", ["below", "above", "just_reached_at_4", "just_reached_at_quarter"])
+def test_skew_changes_sign_where_f0_crosses_one_megahertz(name):
+    """The side test agrees with f0 itself on either side of 1.0 MHz, by hand on the stand-in's transfer."""
+    for ratio in (0.25, 0.5, 0.9, 1.0, 1.1, 2.0, 4.0):
+        assert (skew(name, ratio) > 0) == (f0(name, ratio) > 1e6)
 
 
 def check_at(figures, name, ratio, devices=False):

@@ -27,7 +27,15 @@ The OTA cells are built from these primitives at transistor level and held on th
 | ota_damping | gm5 | as ota_loop |
 | ota_bias | IBIAS (1.5 µA nominal) into the tail and cascode biases | ibias, vcm, vcasn, vcasp, VDD, VSS |
 
-The pairs have split sources, because the OTA puts its degeneration resistor between sa and sb. mirror_cascoded is a wide-swing cascode whose cascode gates take the bias on vcas, and iin is both its input and the gate of its mirror devices. cap_array holds two matched MIM capacitors whose top plates are a and b and whose shared bottom plate is c. The OTA layouts and the filter are not built yet. `signoff/pending` lists every row, cell and fault of the specification that is still open.
+The filter itself is built on its schematic from these cells and two MIM arrays, and held to every row of the specification in `signoff/bandpass.toml` at three corners and under mismatch (doc/bandpass.rst).
+
+| Cell | Pins |
+|---|---|
+| bandpass | IN, OUT, VCM, IBIAS, VDD, VSS |
+
+Its benches (`ac`, `tune`, `thd`, `op`, `noise`, `vcm`) share two ngspice control scripts, `benches/peak.ngs` (the peak search) and `benches/trim.ngs` (the IBIAS search for 1.0 MHz).
+
+The pairs have split sources, because the OTA puts its degeneration resistor between sa and sb. mirror_cascoded is a wide-swing cascode whose cascode gates take the bias on vcas, and iin is both its input and the gate of its mirror devices. cap_array holds two matched MIM capacitors whose top plates are a and b and whose shared bottom plate is c. The OTA layouts and the filter layout are not drawn yet. `signoff/pending` lists every row, cell and fault of the specification that is still open.
 
 Three own checks stand beside signoff, each run as `python3 -m yanora.checks.NAME`:
 
@@ -60,7 +68,7 @@ These two commands are all that a new user runs. On first use `make` creates `.v
 
 Both need `PDK_ROOT` set and `python3` (3.11 or newer) on the path. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for the kit. `make check` is what CI runs.
 
-`make study` runs the OTA studies outside CI: the THD curves of the OTA cells over amplitude, corner and IBIAS (`doc/data/ota_thd.csv`), the loop OTA's Gm, spread, reach, excess phase and output conductance against the length of its degeneration resistor (`doc/data/ota_tradeoff.csv`), and the Gm, excess phase and admittances of each OTA in its filter role over corner, IBIAS and frequency (`doc/data/ota_roles.csv`). `JOBS` ngspice runs go at once (2 by default), one thread each, and took about 4 minutes in all on 2 cores. From these files it then writes the nonlinear model's predictions for the nominal filter (`doc/data/model_predictions.csv`) and draws the model's amplitude loop and frequency sweep (`doc/model_jump.png`, `doc/model_sweep.png`).
+`make study` runs the OTA studies outside CI: the THD curves of the OTA cells over amplitude, corner and IBIAS (`doc/data/ota_thd.csv`), the loop OTA's Gm, spread, reach, excess phase and output conductance against the length of its degeneration resistor (`doc/data/ota_tradeoff.csv`), and the Gm, excess phase and admittances of each OTA in its filter role over corner, IBIAS and frequency (`doc/data/ota_roles.csv`). `JOBS` ngspice runs go at once (2 by default), one thread each, and took about 4 minutes in all on 2 cores. From these files it then writes the nonlinear model's predictions for the nominal filter (`doc/data/model_predictions.csv`) and draws the model's amplitude loop and frequency sweep (`doc/model_jump.png`, `doc/model_sweep.png`). Last it draws 60 mismatch samples of two loop OTAs on one bias cell and prints the part of their Gm that they share (`yanora.study.loop_mismatch`).
 
 `yanora.model` is the nonlinear model of the reference paper, "Impact of OTA Nonlinearities on the Performance of Continuous-Time OTA-C Bandpass Filters" (Hiser and Geiger), with its Table 1 proof, jump resonance and the predictions from the OTA cells (design note "Nonlinear model"). Its proofs run in `make check`.
 
