@@ -3,7 +3,7 @@ Bandpass filter
 
 The filter is the two-integrator loop of the plan, built from the OTA cells and two MIM arrays. Its record is ``design/bandpass.toml``, and ``python -m yanora.netlist`` writes ``cells/bandpass.spice`` from it and from ``yanora/templates/bandpass.spice``. The OTA cells come from their own files in ``cells/``. Every row of ``signoff/bandpass.toml`` is held to this schematic at the three corners and under mismatch. The layout is not drawn yet, so every row stays pending on its layout.
 
-Unless a figure names another run, it comes from ``signoff run signoff/bandpass.toml`` at commit 5ef4ee3 with the load cascode change and the three-point trim search of the same day in the working tree, on 2 cores (23.6 minutes of wall time, ``taskset -c 6,7``).
+Unless a figure names another run, it comes from ``signoff run signoff/bandpass.toml`` at commit 6c80182 on 2 cores (23.6 minutes of wall time, ``taskset -c 6,7``).
 
 Design
 ------
@@ -176,7 +176,7 @@ All four OTAs take VCM as their reference, and C6 and C7 return to VSS, so rippl
 
 With ideal parts the common gain is ``|1 + gm3/gm5 − jQ|``, about 14.9. The source resistance is found from two ``.ac`` runs at f0 (the pin's current with IN driven, and the pin's admittance and gain to OUT), solved exactly because the circuit is linear, and checked with the resistor in place (the check reads 1.000% at each corner).
 
-The study deck ``benches/study/vcm_return.sp`` returns C6 and C7 to VCM instead. The common gain then falls to 1.12 at tt (1.11 at slow, 1.14 at fast), the VCM pin carries 2.2 µArms of capacitor current at the 100 mVrms point instead of 5 nArms, and the largest source resistance falls to 1.24 kΩ. The residual gain above 1 comes mostly from the OUT load, which still returns to ground. We keep C6 and C7 on VSS, because a VCM that must carry the capacitors' current needs a buffer of its own, and a source under 11.6 kΩ with less than 66 µVrms at 1 MHz is easy to give from a decoupled divider. These figures come from a run of the study deck at each corner through ``yanora.sim.run`` at commit be6e7f4, before the load cascode change, which moves none of them by more than 0.1%.
+The study deck ``benches/study/vcm_return.sp`` returns C6 and C7 to VCM instead. The common gain then falls to 1.12 at tt (1.11 at slow, 1.14 at fast), the VCM pin carries 2.2 µArms of capacitor current at the 100 mVrms point instead of 5 nArms, and the largest source resistance falls to 1.23 kΩ (1.04 kΩ at fast). The residual gain above 1 comes mostly from the OUT load, which still returns to ground. We keep C6 and C7 on VSS, because a VCM that must carry the capacitors' current needs a buffer of its own, and a source under 11.6 kΩ with less than 66 µVrms at 1 MHz is easy to give from a decoupled divider. These figures come from a run of the study deck at each corner through ``yanora.sim.run`` at commit 6c80182.
 
 Rows
 ----
@@ -292,9 +292,9 @@ THD at the fast corner
 
 The fast corner trims to 0.50× IBIAS, where each OTA's linear range (about I·R) is smallest, and its THD of 0.749% binds the thd row. The thd bench's first run at that bias puts OUT at 125.5 mV peak, 11% low, because the filter's gain compresses, and two rescaled runs bring it to 140.9 mV.
 
-Under mismatch the fast corner misses. A sample whose loop OTAs give a higher Gm sits higher in f0 and trims deeper, and THD rises about as the cube of the falling bias: 0.52% to 0.75% for samples trimmed to 0.49× to 0.50×, 1.05% to 1.10% at 0.45× to 0.47×, and 1.50% at 0.42×. The offset of the loop OTAs' load mirrors adds second harmonic on top. Three attempts, each run at the fast corner with the thd bench through ``yanora.sim.run``:
+Under mismatch the fast corner misses. A sample whose loop OTAs give a higher Gm sits higher in f0 and trims deeper, and THD rises about as the cube of the falling bias: 0.52% to 0.75% for samples trimmed to 0.49× to 0.50×, 1.05% to 1.10% at 0.45× to 0.47×, and 1.50% at 0.42×. The offset of the loop OTAs' load mirrors adds second harmonic on top. Three attempts were run at the fast corner with the thd bench through ``yanora.sim.run``, once without mismatch and with the kit's mismatch libraries at seeds 1 to 5, the second and third on copies of the records outside the project:
 
-1. The load cascode change (see the design note "OTA cells"), which raised the mirror devices' margin at the fast trim from 78 mV to 119 mV, left the THD without mismatch at 0.749% (0.747% before).
+1. The load cascode change (see the design note "OTA cells"), which raised the mirror devices' margin at the fast trim from 78.0 mV (``signoff run`` at commit 5ef4ee3) to 118.9 mV, left the THD without mismatch at 0.749% (0.747% before), and five samples read 0.69% to 1.24%.
 2. C6 up and C7 down by 1.1 with gm4 and gm5 at a tenth of an eleventh of the loop Gm (dividers of 11 units), which lowers vm to 0.91 of vo and keeps f0, Q and gain. THD without mismatch fell only to 0.729%, and one of six samples read 1.03%. The loop OTA that takes vm is not the main source.
 3. C6 and C7 up by 1.1 (units of 7.5 µm) with the nominal IBIAS up by 1.37 (2.05 µA). f0 stays within 2.4% of its place, and the OTAs carry more current at the fast trim for the same Gm/C. THD without mismatch fell to 0.455%, and six samples read 0.42% to 0.69%.
 
@@ -303,7 +303,7 @@ The third attempt shows the lever, but it moves the bias at which every OTA budg
 Mismatch
 ~~~~~~~~
 
-σ(f0)/f0 reads 1.53% over 60 samples at tt, against the stretch row's 1%. f0 follows the square root of gm2·gm3, and the capacitors match to about 0.03% (1% over the square root of the unit area, over 32 units). A draw of two loop OTAs on one bias cell, ``python -m yanora.study.loop_mismatch --samples 60`` at the commit that adds this note, gives the contributions.
+σ(f0)/f0 reads 1.53% over 60 samples at tt, against the stretch row's 1%. f0 follows the square root of gm2·gm3, and the capacitors match to about 0.03% (1% over the square root of the unit area, over 32 units). A draw of two loop OTAs on one bias cell, ``python -m yanora.study.loop_mismatch --samples 60`` at commit 6c80182, gives the contributions.
 
 .. list-table::
    :header-rows: 1
@@ -400,12 +400,12 @@ Second simulations
      - Difference
    * - f0 against Gm/√(C6·C7) from ``ota_ac`` and the arrays
      - 0.9924 MHz
-     - 0.9962 MHz
-     - +0.38%
+     - 0.9963 MHz
+     - +0.39%
    * - Q against ω0·C7/(gm5 + g) times τQ from ``ota_ac``
      - 10.16
      - 10.20
-     - +0.41%
+     - +0.40%
    * - yanora.model's loaded form for this C6 and C7, f0
      - 0.9924 MHz
      - 0.9922 MHz
@@ -415,11 +415,11 @@ Second simulations
      - 10.22
      - +0.59%
    * - the same, gain
-     - +0.005 dB
-     - +0.015 dB
+     - +0.001 dB
+     - +0.011 dB
      - +0.010 dB
 
-g is the output conductance of gm3, gm4 and gm5 at vo with gm2's at vm referred to vo by C7/C6. The figures are those of the cells before the load cascode change (commit 5ef4ee3); the test reruns them in CI. The f0 and Q checks would catch a factor of 2 in a Gm or a capacitor, but not a reversed loop lag or a doubled output conductance, whose shares of Q at Q = 10 (1.4% and 1.7%) lie inside the 5% window. The τQ proof at Q ≈ 30 is what tells the lag's sense apart (pending yanora:proof:tau_q).
+g is the output conductance of gm3, gm4 and gm5 at vo with gm2's at vm referred to vo by C7/C6. The figures are from a run of the test at commit 6c80182, and CI reruns it. The f0 and Q checks would catch a factor of 2 in a Gm or a capacitor, but not a reversed loop lag or a doubled output conductance, whose shares of Q at Q = 10 (1.4% and 1.7%) lie inside the 5% window. The τQ proof at Q ≈ 30 is what tells the lag's sense apart (pending yanora:proof:tau_q).
 
 CI time
 -------

@@ -190,7 +190,7 @@ The nominal filter has C6 = 2 pF and C7 = 2 pF plus the 0.1 pF OUT load. The pre
 - eq5 is the reference's model: ω0 = √(gm2·gm3/(C6·C7)), Q = ω0·C7/gm5 and H_max = gm4/gm5, moved by θp and the α values through ``distorted_each``.
 - loaded adds what the OTA cells put on the nodes: their output conductance and the real part of their input admittance (−0.5 nS to −0.8 nS an input) on vo and vm, their output and input capacitance (about 12 fF an input) on C7 and C6, and the lags of gm4 and gm5 (6.3° to 8.5° at the predicted f0). Its figures are read on the ``responses`` curve with ``measure``.
 
-``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from its run at commit 5ef4ee3 plus the load cascode change. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
+``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from its run at commit 6c80182. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ The filter uses four transconductors and one bias cell. ``ota_loop`` is gm2 and 
 Design
 ------
 
-Figures in this section and under Weaknesses that no signoff row holds (other biases, other corners) come from ``signoff sim signoff/ota.toml ota_ac ota_headroom --corner CORNER --schematic --at ibias_ratio=0.5,1,2,2.5,3,3.6,4 --samples 0 -j 2`` at commit 5ef4ee3 plus the load cascode change, one run a corner with a log folder of its own. The others are from the signoff run named under Budgets, except where a run of its own is named.
+Figures in this section and under Weaknesses that no signoff row holds (other biases, other corners) come from ``signoff sim signoff/ota.toml ota_ac ota_headroom --corner CORNER --schematic --at ibias_ratio=0.5,1,2,2.5,3,3.6,4 --samples 0 -j 2`` at commit 6c80182, one run a corner with a log folder of its own. The others are from the signoff run named under Budgets, except where a run of its own is named.
 
 Loop OTA
 ~~~~~~~~
@@ -36,7 +36,7 @@ IBIAS flows into two NMOS diodes in parallel (the reference and the copy), each 
 
 - vcasp comes from two long PMOS diodes in parallel (0.6 µm by 9.12 µm each) that the copy pulls on. It splits the load mirror's Vsg between the mirror and its cascode, and it follows the current, so the PMOS side keeps its margin from 1× to 4×.
 - The split is set by the load's cascode and not by the diode. The diode's Vsg in strong inversion grows as the square root of the current, so a diode change that lifts the mirror at half bias costs the cascode at 4× three to four times as much.
-- vcasn must follow VCM, because the pair's sources do. A quarter-size replica of the pair sits at VCM on a quarter-size replica of a tail pair, so its source node follows the pair's sources over corners and bias. The feed mirror pushes the reference's current through two long level diodes from vcasn down to that node, which holds vcasn a level step above the pair's sources. At tt and nominal bias vcasn is 1.975 V and vcasp 2.027 V (2.125 V and 2.402 V at fast, 1.836 V and 1.656 V at slow), from an operating point of ``tests/cases/ota_op.sp`` at each corner with IBIAS at 1.5 µA, through ``yanora.sim.run`` at commit 5ef4ee3 plus the load cascode change.
+- vcasn must follow VCM, because the pair's sources do. A quarter-size replica of the pair sits at VCM on a quarter-size replica of a tail pair, so its source node follows the pair's sources over corners and bias. The feed mirror pushes the reference's current through two long level diodes from vcasn down to that node, which holds vcasn a level step above the pair's sources. At tt and nominal bias vcasn is 1.975 V and vcasp 2.027 V (2.125 V and 2.402 V at fast, 1.836 V and 1.656 V at slow), from an operating point of ``tests/cases/ota_op.sp`` at each corner with IBIAS at 1.5 µA, through ``yanora.sim.run`` at commit 6c80182.
 - The benches start the operating point from ``.nodeset`` values of ibias, vcasn and vcasp. Without them, gmin and source stepping failed at the fast corner at 4× IBIAS and every node of the bias cell read nan.
 
 Ports
@@ -173,7 +173,7 @@ The degeneration resistance is the rppd model's DC value of the twelve stripes w
 Budgets
 -------
 
-``signoff/ota.toml`` holds one row for each budget of the plan, at the corners and biases where the budget is stated. The figures below are the worst of each row from ``signoff run signoff/ota.toml -v -j 2`` on the schematics, at commit 5ef4ee3 plus the load cascode change (89 s of wall time on 2 cores). The margin is the distance of the worst figure from the nearer limit. Every binding row is met on the schematic, and the stretch row offset_loop misses. Each binding row stays pending as ``ota:spec:ROW`` until the OTA layouts are drawn and extracted.
+``signoff/ota.toml`` holds one row for each budget of the plan, at the corners and biases where the budget is stated. The figures below are the worst of each row from ``signoff run signoff/ota.toml -v -j 2`` on the schematics, at commit 6c80182 (89 s of wall time on 2 cores). The margin is the distance of the worst figure from the nearer limit. Every binding row is met on the schematic, and the stretch row offset_loop misses. Each binding row stays pending as ``ota:spec:ROW`` until the OTA layouts are drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +399,7 @@ No budget was moved.
 Trade-off
 ---------
 
-``make study`` varies the length of the loop OTA's degeneration stripes about the design and holds every other part. The table is ``doc/data/ota_tradeoff.csv`` from ``python -m yanora.study.ota_tradeoff --jobs 2`` at commit 5ef4ee3 plus the load cascode change (50 s on 2 cores). gm·R is the pair device's gm at tt and nominal bias times the resistance of one side, the excess phase is taken over each corner's trim range (tt at 1×, slow from 1× to 4×, fast from 0.5× to 1×), and the output conductance is at slow.
+``make study`` varies the length of the loop OTA's degeneration stripes about the design and holds every other part. The table is ``doc/data/ota_tradeoff.csv`` from ``python -m yanora.study.ota_tradeoff --jobs 2`` at commit 6c80182 (50 s on 2 cores). gm·R is the pair device's gm at tt and nominal bias times the resistance of one side, the excess phase is taken over each corner's trim range (tt at 1×, slow from 1× to 4×, fast from 0.5× to 1×), and the output conductance is at slow.
 
 .. list-table::
    :header-rows: 1
@@ -469,12 +469,12 @@ THD curves
 
 ``make study`` writes ``doc/data/ota_thd.csv``, the THD, HD2 and HD3 of each OTA cell's output current from ``.tran`` and ``.four`` at twelve amplitudes from 10 mV to 400 mV peak, at each corner and at 0.25×, 0.5×, 1×, 2× and 4× IBIAS. The nonlinear model takes α(\|V\|) from these curves.
 
-At 141 mV peak the loop OTA's THD is almost all HD3 (1.00% at tt and 0.5×, 0.25% at 1×). The gain and damping OTAs carry HD2 as well, from the sink and the divider, and read 1.79% THD with 1.32% HD3 at tt and 0.5× (0.58% and 0.32% at 1×). No budget holds HD2, but the model's α takes the THD, so it enters there. The study's HD3 at tt and 1× equals the ``ota_hd3`` bench's to four digits, and a test holds that. The figures are from ``python -m yanora.study.ota_thd --jobs 2`` at commit 5ef4ee3 plus the load cascode change, which ran in 279 s on 2 cores.
+At 141 mV peak the loop OTA's THD is almost all HD3 (1.00% at tt and 0.5×, 0.25% at 1×). The gain and damping OTAs carry HD2 as well, from the sink and the divider, and read 1.79% THD with 1.32% HD3 at tt and 0.5× (0.58% and 0.32% at 1×). No budget holds HD2, but the model's α takes the THD, so it enters there. The study's HD3 at tt and 1× equals the ``ota_hd3`` bench's to four digits, and a test holds that. The figures are from ``python -m yanora.study.ota_thd --jobs 2`` at commit 6c80182, which ran in 279 s on 2 cores.
 
 OTA roles in the filter
 -----------------------
 
-``make study`` writes ``doc/data/ota_roles.csv`` from ``benches/study/ota_roles.sp``, with the OTA cells driven as the filter drives them. gm2 is ota_loop driven on inp, gm3 ota_loop on inn, gm4 ota_gain on inp and gm5 ota_damping on inn, each with 1 V ac on that input, the other input at VCM and out held at VCM by a 0 V source. The study runs one ac point a run at each corner, at 0.25×, 0.5×, 1×, 2× and 4× IBIAS and at 0.8 MHz to 1.4 MHz in 0.1 MHz steps (105 runs). The table is meant for the nonlinear model of the filter. The figures below are from ``python -m yanora.study.ota_roles --jobs 2`` at commit 5ef4ee3 plus the load cascode change, which ran in 102 s on 2 cores.
+``make study`` writes ``doc/data/ota_roles.csv`` from ``benches/study/ota_roles.sp``, with the OTA cells driven as the filter drives them. gm2 is ota_loop driven on inp, gm3 ota_loop on inn, gm4 ota_gain on inp and gm5 ota_damping on inn, each with 1 V ac on that input, the other input at VCM and out held at VCM by a 0 V source. The study runs one ac point a run at each corner, at 0.25×, 0.5×, 1×, 2× and 4× IBIAS and at 0.8 MHz to 1.4 MHz in 0.1 MHz steps (105 runs). The table is meant for the nonlinear model of the filter. The figures below are from ``python -m yanora.study.ota_roles --jobs 2`` at commit 6c80182, which ran in 102 s on 2 cores.
 
 Every OTA under test has a bias cell of its own. With one bias cell for all, the single-ended drives moved vtail and the cascode biases of every OTA, and gout of ota_gain read 11.1 nS instead of 6.5 nS at tt, 1× and 1 MHz.
 
