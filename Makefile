@@ -29,9 +29,10 @@ $(STAMP): pyproject.toml
 # BUILD
 # The kit's SG13_dev autorun writes each preprocessed PCell module to one fixed file in the temp folder, and KLayout
 # runs that share a temp folder race on it, so every KLayout command gets a temp folder of its own.
+# KLayout's Python imports that module from the temp folder and would leave a __pycache__ there.
 layouts:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
-	mkdir -p build/tmp/layouts && TMPDIR=$(CURDIR)/build/tmp/layouts $(KLAYOUT) -zz -r yanora/layout/build.py -rd out=build/gds$(if $(CELLS), -rd cells=$(CELLS))
+	mkdir -p build/tmp/layouts && TMPDIR=$(CURDIR)/build/tmp/layouts PYTHONDONTWRITEBYTECODE=1 $(KLAYOUT) -zz -r yanora/layout/build.py -rd out=build/gds$(if $(CELLS), -rd cells=$(CELLS))
 
 # The primitives, the OTA cells with the study copy of ota_damping whose tail is halved, and the filter
 netlists: $(STAMP)

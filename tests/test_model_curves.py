@@ -87,8 +87,8 @@ def test_table_curve_refuses_bad_points(amplitudes, thds, message):
 def test_study_file_of_the_project():
     curves = load_study(STUDY)
     assert len(curves) == 45
-    # ota_loop at tt and nominal bias reads 0.2473% at 141 mV in the file
-    assert curves["ota_loop", "tt", 1.0](0.141) == pytest.approx(0.002473, rel=1e-4)
+    # ota_loop at tt and nominal bias reads 0.247394% at 141 mV in the file
+    assert curves["ota_loop", "tt", 1.0](0.141) == pytest.approx(0.00247394, rel=1e-4)
 
 
 def test_study_file_units(tmp_path):
