@@ -40,6 +40,8 @@ def test_identical_gm_is_all_shared():
     ([10.0, 11.0, 12.0], [10.0, 11.0]),
     ([10.0, float("nan"), 12.0], [10.0, 11.0, 12.0]),
     ([10.0, -1.0, 12.0], [10.0, 11.0, 12.0]),
+    ([10.0, 10.0, 10.0], [10.0, 11.0, 12.0]),
+    ([10.0, 11.0, 12.0], [10.0, 10.0, 10.0]),
 ])
 def test_short_or_garbled_samples_fail(first, second):
     with pytest.raises(StudyError):

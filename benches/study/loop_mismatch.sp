@@ -1,8 +1,7 @@
 Yanora study: Gm of two loop OTAs on one bias cell under mismatch
-.param ibias_nominal=1.5u
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd/2}
-Ibias vdd ibias {ibias_nominal}
+Ibias vdd ibias {ibias_nominal*ibias_ratio}
 Xbias ibias cm vcasn vcasp vdd 0 ota_bias
 .nodeset v(ibias)=0.8 v(vcasn)={vdd/2+0.5} v(vcasp)={vdd-1.5}
 Vinp inp cm dc 0 ac 0.5

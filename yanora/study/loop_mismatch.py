@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from ..sim import SimError, corner_lines, run
-from .common import CELLS, RUNS, STUDY_BENCHES, StudyError
+from .common import CELLS, RUNS, STUDY_BENCHES, StudyError, ibias_lines
 
 DECK = STUDY_BENCHES / "loop_mismatch.sp"
 FIGURES = ["gm_a_us", "gm_b_us"]
@@ -30,6 +30,8 @@ def split(first, second):
 
     sigma_first = math.sqrt(covariance(first, first))
     sigma_second = math.sqrt(covariance(second, second))
+    if sigma_first == 0 or sigma_second == 0:
+        raise StudyError("a Gm that does not move over the samples has no correlation; was mismatch drawn?")
     shared = covariance(first, second)
     product = [math.sqrt(a * b) for a, b in zip(first, second)]
     return {
@@ -49,7 +51,7 @@ def main(argv=None):
     cells = [CELLS / "ota_bias.spice", CELLS / "ota_loop.spice"]
 
     def sample(seed):
-        lines = corner_lines("tt", 3.3, 27, mismatch=True, seed=seed)
+        lines = corner_lines("tt", 3.3, 27, mismatch=True, seed=seed) + ibias_lines(1)
         return run(DECK, FIGURES, RUNS / "loop_mismatch", lines, cells)
 
     try:
