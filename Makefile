@@ -60,7 +60,9 @@ check: signoff rules test pending
 # STUDIES
 # Outside CI: THD curves of the OTA cells, the degeneration trade-off of the loop OTA and the OTA cells in
 # their filter roles, written to doc/data, then the nonlinear model's predictions from them and its plots,
-# and the mismatch of two loop OTAs on one bias cell.
+# and the mismatch of two loop OTAs on one bias cell. Then the transistor-level data of the model's proofs
+# (the ac fits of the filter and its Q = 30 copy, the large-signal frequency steps and the amplitude steps)
+# and the proofs of both forms of the model against them, with their plots.
 # JOBS ngspice runs at once, one thread each.
 JOBS ?= 2
 
@@ -71,6 +73,10 @@ study: $(STAMP)
 	$(PYTHON) -m yanora.model.predict
 	$(PYTHON) -m yanora.model.figures
 	$(PYTHON) -m yanora.study.loop_mismatch --jobs $(JOBS)
+	$(PYTHON) -m yanora.study.tau_q --jobs $(JOBS)
+	$(PYTHON) -m yanora.study.large_signal --jobs $(JOBS)
+	$(PYTHON) -m yanora.study.hysteresis --jobs $(JOBS)
+	$(PYTHON) -m yanora.model.proofs
 
 # Outside CI: eight layout builds at once, five rounds, with a temp folder each and then with the shared one.
 klayout-race:

@@ -1,4 +1,4 @@
-from .curves import CurveError, LinearCurve, TableCurve, load_study, peak_to_rms
-from .equations import (Distorted, ModelError, Response, alpha, distorted, distorted_each, measure, responses,
+from .curves import CurveError, DescribingCurve, LinearCurve, TableCurve, load_describing, load_study, peak_to_rms
+from .equations import (FORMS, Distorted, ModelError, Response, alpha, distorted, distorted_each, measure, responses,
                         t_bp, t_m, tau_q)
 from .sweep import Sweep, sweep

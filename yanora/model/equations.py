@@ -12,6 +12,13 @@ class ModelError(ValueError):
 
 Distorted = namedtuple("Distorted", "w0_ratio q h_max")
 
+# A curve of the reference form gives THD, cut into alpha by eq. (3), and one of the describing form gives the
+# share Gm(A)/Gm0 itself. A curve without a form attribute is a reference curve.
+FORMS = ("reference", "describing")
+# A share a few per mille over 1 at small amplitude is rounding of the fit for Gm0, not expansion, so a share is
+# let through up to this.
+SHARE_LIMIT = 1.05
+
 
 def _number(value, name):
     try:
@@ -40,6 +47,24 @@ def _alpha_checked(value, name):
     return value
 
 
+def share(value, name="share"):
+    """A describing share, over 0 and at most SHARE_LIMIT."""
+    value = _number(value, name)
+    if not 0 < value <= SHARE_LIMIT:
+        raise ModelError(f"{name} = {value!r} must be over 0 and at most {SHARE_LIMIT:g}")
+    return value
+
+
+def check_form(form):
+    if form not in FORMS:
+        raise ModelError(f"unknown form {form!r}, not one of {', '.join(FORMS)}")
+    return form
+
+
+def form_of(curve):
+    return getattr(curve, "form", "reference")
+
+
 # EQUATIONS OF THE REFERENCE
 def alpha(thd):
     """Eq. (3): the share of an OTA's Gm left in the fundamental, sqrt(1 - THD), with THD as a fraction."""
@@ -66,6 +91,10 @@ def distorted_each(q, h_max, theta_p, alpha2, alpha3, alpha4, alpha5):
     theta_p = _number(theta_p, "theta_p")
     alpha2, alpha3, alpha4, alpha5 = (_alpha_checked(value, f"alpha{index}")
                                       for index, value in zip(range(2, 6), (alpha2, alpha3, alpha4, alpha5)))
+    return _eq5(q, h_max, theta_p, alpha2, alpha3, alpha4, alpha5)
+
+
+def _eq5(q, h_max, theta_p, alpha2, alpha3, alpha4, alpha5):
     if q <= 0:
         raise ModelError(f"Q = {q!r} must be positive")
 
@@ -77,12 +106,28 @@ def distorted_each(q, h_max, theta_p, alpha2, alpha3, alpha4, alpha5):
     return Distorted(w0_ratio, q * gamma / (1 - rho * gamma), h_max * alpha4 / alpha5 / (1 - rho * gamma))
 
 
-def distorted(q, h_max, theta_p, thd_vi, thd_vm, thd_vo):
-    """Eqs. (5a) to (5c): w0_ratio (distorted over small-signal omega_0), Q and H_max, THD as fractions."""
-    alpha_vi = alpha(_thd(thd_vi, "THD(|Vi|)"))
-    alpha_vm = alpha(_thd(thd_vm, "THD(|Vm|)"))
-    alpha_vo = alpha(_thd(thd_vo, "THD(|Vo|)"))
-    return distorted_each(q, h_max, theta_p, alpha_vo, alpha_vm, alpha_vi, alpha_vo)
+def distorted(q, h_max, theta_p, vi=None, vm=None, vo=None, form="reference", *, thd_vi=None, thd_vm=None,
+              thd_vo=None):
+    """Eqs. (5a) to (5c): w0_ratio (distorted over small-signal omega_0), Q and H_max.
+
+    vi, vm and vo are the figures at |Vi|, |Vm| and |Vo|: THD as fractions in the reference form, describing
+    shares in the describing form. The reference form also takes them as thd_vi, thd_vm and thd_vo.
+    """
+    check_form(form)
+    figures = []
+    for node, value, thd in (("Vi", vi, thd_vi), ("Vm", vm, thd_vm), ("Vo", vo, thd_vo)):
+        if thd is not None and form != "reference":
+            raise ModelError(f"thd_{node.lower()} is a THD, which the {form} form does not take")
+        if (value is None) == (thd is None):
+            raise ModelError(f"distorted needs exactly one figure at |{node}|")
+        figures.append(value if thd is None else thd)
+    if form == "reference":
+        alpha_vi, alpha_vm, alpha_vo = (alpha(_thd(value, f"THD(|{node}|)"))
+                                        for node, value in zip(("Vi", "Vm", "Vo"), figures))
+        return distorted_each(q, h_max, theta_p, alpha_vo, alpha_vm, alpha_vi, alpha_vo)
+    share_vi, share_vm, share_vo = (share(value, f"share(|{node}|)") for node, value in zip(("Vi", "Vm", "Vo"), figures))
+    return _eq5(_number(q, "Q"), _number(h_max, "H_max"), _number(theta_p, "theta_p"), share_vo, share_vm, share_vi,
+                share_vo)
 
 
 # TRANSFER FUNCTIONS
