@@ -49,7 +49,7 @@ First review
      - At Q = 10 and θp of 0.3°, a reversed, doubled or missing θp still lands within 20% of the fitted Q, so the τQ and hysteresis proofs cannot fail.
      - medium
      - The τQ proof also runs on a study copy with an unenhanced Q near 30. The output conductance comes from its own ``.ac``. The hysteresis proof compares gains point by point within 0.2 dB over a range with at least 0.3 dB of change, on both copies.
-     - The model's deliberate test patches that reverse θp, double it and force α to 1 (``tests/faults/model_*.patch``), each applied by ``tests/test_model_faults.py`` to a copy of the package. Each fails the model's proofs of the sense of θp, the Fig. 3 dip or the Table 1 example (design note "Nonlinear model"). The model side of the τQ proof, at Q = 10 and Q = 30, and of the hysteresis proof is built, and the model's loaded predictions take the output conductance from the role study's ``.ac`` (``doc/data/ota_roles.csv``), not from a Q fit. Later: the same patches against the τQ and hysteresis proofs on the transistor-level filter and its Q = 30 copy.
+     - The model's deliberate test patches that reverse θp, double it and force α to 1 (``tests/faults/model_*.patch``), each applied by ``tests/test_model_faults.py`` to a copy of the package. Each fails the model's proofs of the sense of θp, the Fig. 3 dip or the Table 1 example (design note "Nonlinear model"), and each also fails a proof against the transistor level (design note "Proofs of the model"). The reversed and doubled lags fail the τQ proof on the Q = 30 copy at 0.5× IBIAS, where they move the predicted Q by −25% and +20%. α = 1 fails the check that the reference form's frequency shift is the cubic law's sixth of the describing form's. The model's loaded predictions take the output conductance from the role study's ``.ac`` (``doc/data/ota_roles.csv`` and ``doc/data/q30_roles.csv``), not from a Q fit.
    * - R8
      - ``.four`` analyses the last period of the fundamental it is given, so "ten cycles" at f0/10 would miss 2f0 and 3f0 and read near zero.
      - medium
@@ -128,7 +128,7 @@ The third look at the OTA and a review of it, both outside the project, changed 
 Fifth review: the landed OTA cells in a filter
 ----------------------------------------------
 
-The fifth review wired the landed OTA cells as the plan's filter. Its cases are now held on the filter schematic, ``cells/bandpass.spice``, by ``signoff/bandpass.toml``. The figures are in the design note "Bandpass filter". W2 and W4 belong to the τQ and hysteresis proofs, which are not built yet (pending rows yanora:proof:tau_q and yanora:proof:hysteresis).
+The fifth review wired the landed OTA cells as the plan's filter. Its cases are now held on the filter schematic, ``cells/bandpass.spice``, by ``signoff/bandpass.toml``. The figures are in the design note "Bandpass filter". V2, W2 and W4 are held by the proofs of the design note "Proofs of the model".
 
 .. list-table::
    :header-rows: 1
@@ -140,18 +140,24 @@ The fifth review wired the landed OTA cells as the plan's filter. Its cases are 
    * - V1
      - Scaled from the small-signal gain alone, OUT reads 11% low at the fast trimmed bias and understates THD.
      - The ``thd`` bench rescales the input in up to three further runs until OUT is within 3% of 141.4 mV peak, and voids the run otherwise. At the fast trimmed bias OUT goes from 125.5 mV to 135.6 mV and 140.9 mV. ``tests/test_bandpass_thd.py`` holds a compressive stand-in that must land within 3%, and OUT just inside and outside 3%.
+   * - V2
+     - α = √(1 − THD) undercounts compression, so the reference form cannot follow the transistor-level filter.
+     - The describing form of the model, fed by the fundamental column of the OTA THD study, with a hand check on a cubic B-source. In the frequency-shift proof the describing form meets the transistor level within its tolerance on 11 of 12 comparisons (tt 1×, 100 mVrms −0.75% against −0.83% and −0.94%), while the reference form predicts a sixth of the shift (−0.13%) and misses 11 of 12, which stay in ``tests/test_proofs.py`` as listed misses.
    * - V3
      - With the cmim corners the untrimmed f0 spans 1.43 end to end, so a tt f0 of 1.0 MHz fails at fast.
      - The f0 row at three corners on the schematic: 0.8358 MHz to 1.1879 MHz, with the tt f0 of 0.9924 MHz 1.7% above the centre of 0.9759 MHz for the wiring that extraction adds. The c6_quarter_cut fault fails it at fast.
    * - V4
      - THD binds at the fast corner's trimmed bias.
-     - The thd row, whose figure is the larger of nominal and trimmed bias: 0.749% at fast and 0.50× IBIAS. THD at the large-signal peak waits for the large-signal study of the proofs.
+     - The thd row, whose figure is the larger of nominal and trimmed bias: 0.749% at fast and 0.50× IBIAS. The large-signal study puts the peak at 100 mVrms 3.2% below f0 there, with 0.90% of THD at the peak against 0.65% at f0 (design note "Proofs of the model").
    * - V5
      - A 60-period transient of the filter is too slow for thd_mc in CI.
      - The ``thd`` bench starts from ``.ic`` at the linear steady state and settles 20 periods at a step of at most 1/(100·f0). ``tests/test_bandpass_thd.py`` holds it against ``benches/study/thd_long.sp``, 60 periods from rest at 1/(200·f0), within 2% at tt (−0.48%) and at the fast trimmed bias (+0.32%).
    * - W1
      - The f0 row at 0 pF and 0.2 pF of OUT load leaves ±0.2% for the centring.
      - The f0 row is held at 0.1 pF. The project row tuning_load holds the trim at 0 pF and 0.2 pF (0.99976 MHz to 1.00031 MHz), and the stretch row f0_load prints the untrimmed f0 there (0.8214 MHz to 1.2140 MHz).
+   * - W2
+     - At nominal bias a reversed or doubled θp moves Q by under 5%, so the τQ proof passes either.
+     - The τQ proof on the Q = 30 copy at 0.5× IBIAS (θp 0.27° at tt at its f0, τQ 1.17), where the predicted Q is within 0.3% of the fit at three corners and a reversed or doubled θp moves it by −25% and +20%. ``tests/test_proofs.py`` holds both the proof and that the reversed and doubled values fall outside 5%.
    * - W3
      - The loop OTA's offset adds second harmonic at the fast trimmed bias, and thd_mc draws mismatch only at tt.
      - The project row thd_mc_fast, 20 samples at the fast corner. It misses on the schematic: 6 of 20 samples read over 1%, worst 1.50%, because samples whose f0 sits high trim deeper. It is listed under bandpass:spec:thd_mc in the pending list, with the lever that the sizing search must take.

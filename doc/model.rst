@@ -30,10 +30,23 @@ Each OTA's Gm is cut by α = √(1 − THD) of the amplitude across its inputs (
      - The iteration of eq. (7) over steps of (ω, \|Vi\|). It returns each step's \|Vi\|, \|Vo\| and \|Vm\|, the gain, the ω0 ratio of eq. (5a) and how far \|Vo\| still moved in the step's last iteration.
    * - ``LinearCurve``, ``TableCurve``, ``load_study(path)``
      - THD curves. ``load_study`` reads every (cell, corner, IBIAS) curve of ``doc/data/ota_thd.csv``.
+   * - ``DescribingCurve``, ``load_describing(path)``
+     - Describing shares Gm(A)/Gm0 of the describing form. ``load_describing`` reads every (cell, corner, IBIAS) curve of the fundamental column of ``doc/data/ota_thd.csv``.
+   * - ``FORMS``
+     - The two forms by name, ``reference`` and ``describing``. ``sweep`` and ``distorted`` take ``form=`` and refuse a curve of the other form.
 
 The sweep carries \|Vo\| and \|Vm\| from step to step and gives each OTA the amplitude that it sees (gm4 \|Vi\|, gm2 and gm5 \|Vo\|, gm3 \|Vm\|). Each step runs a fixed 200 iterations, and each iteration moves the amplitudes 0.3 of the way to \|T\|·\|Vi\|. Plain substitution overshot on the upper branch near a jump of the Q = 150 filter below and settled on loops that were not there.
 
 Every curve takes the differential peak amplitude across the OTA's inputs in volts and gives THD as a fraction. The curves of the OTA study are tabled in differential peak mV. They are interpolated by a monotone cubic in log-log, fall with the slope of their first segment below 10 mV, and refuse an amplitude past their last point (400 mV). Eq. (9) of the reference takes the rms amplitude, and its curve converts peak to rms in ``peak_to_rms``, the only conversion in the package. A THD of 1 or more, a negative or NaN THD, and a curve file that is missing, empty, garbled, incomplete or not monotonic raise an error that names the file and line.
+
+Describing-function form
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+α = √(1 − THD) counts the harmonics' share as lost fundamental. For a cubic characteristic I = G·(v − a3·v³) the fundamental at peak A is G·A·(1 − 3·a3·A²/4), while α is about 1 − a3·A²/8, so the reference form sees a sixth of the compression. The describing form takes each OTA's Gm at an amplitude as its fundamental output current over that amplitude, read from the fundamental column of the OTA THD study. The small-signal Gm0 comes from the two smallest amplitudes on the law Gm(A) = Gm0 − b·A², which is exact for a pure cubic. The share Gm(A)/Gm0 is interpolated as a monotone cubic of 1 − share in log-log. Below the first point it follows the A² law to 1, and past the last point it fails. A curve whose share does not fall with amplitude, or a garbled or missing row, is refused with its file and line.
+
+The hand check in ``tests/test_model_describing.py`` runs the THD study's own measurement on B-source stand-ins with a known cubic term (1.5% to 6% of compression at 141 mV). The share agrees with 1 − 3·a3·A²/4 within 1.4·10⁻⁵, and α of the same rows shows 5.6 to 5.9 times less compression. On the loop OTA at tt and nominal IBIAS the share at 141 mV is 0.9927, against an α of 0.9988.
+
+Both forms are compared with the transistor-level filter in the design note "Proofs of the model". The describing form is the one held. The reference form stays as the reference gives it, for the Table 1 proofs below.
 
 Proofs
 ------
@@ -161,7 +174,7 @@ With \|Vm\| close to \|Vo\| in this filter, THD(\|Vm\|) is close to THD(\|Vo\|) 
 Deliberate test bugs
 ~~~~~~~~~~~~~~~~~~~~
 
-Three patches in ``tests/faults`` are deliberate test bugs. ``tests/test_model_faults.py`` applies each to a copy of the package and runs the proofs on the copy, and an unpatched copy must pass them. The failures below are from one run of each patch at commit 2d16ba1.
+Four patches in ``tests/faults`` are deliberate test bugs. ``tests/test_model_faults.py`` applies each to a copy of the package and runs the proofs on the copy, and an unpatched copy must pass them. The failures of the first three below are from one run of each patch at commit 2d16ba1. The same patches also run against the proofs of the design note "Proofs of the model", which lists what fails there.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +192,9 @@ Three patches in ``tests/faults`` are deliberate test bugs. ``tests/test_model_f
    * - model_alpha_one
      - α = 1 whatever the THD
      - the Table 1 example with and without enhancement, the second point, 12 of the 18 sensitivities, the amplitude loop, the Fig. 3 dip
+   * - model_describing_one
+     - a share of 1 at every amplitude in the describing form
+     - the hand check on the cubic stand-ins, the loop OTA's share at 141 mV
 
 Predictions from the transistor level
 -------------------------------------
@@ -189,6 +205,8 @@ The nominal filter has C6 = 2 pF and C7 = 2 pF plus the 0.1 pF OUT load. The pre
 
 - eq5 is the reference's model: ω0 = √(gm2·gm3/(C6·C7)), Q = ω0·C7/gm5 and H_max = gm4/gm5, moved by θp and the α values through ``distorted_each``.
 - loaded adds what the OTA cells put on the nodes: their output conductance and the real part of their input admittance (−0.5 nS to −0.8 nS an input) on vo and vm, their output and input capacitance (about 12 fF an input) on C7 and C6, and the lags of gm4 and gm5 (6.3° to 8.5° at the predicted f0). Its figures are read on the ``responses`` curve with ``measure``.
+
+These predictions use the reference form (α = √(1 − THD)). The proofs against the transistor level (design note "Proofs of the model") show that it undercounts the compression about six times, and there the describing form is held.
 
 ``python -m yanora.model.predict`` writes ``doc/data/model_predictions.csv``, and the table below is taken from its run at commit 6c80182. f0, Q and gain are small-signal (α = 1, θp included). f̃0, Q̃ and H̃max are at 100 mVrms on vo.
 

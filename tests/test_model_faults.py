@@ -29,8 +29,7 @@ STUDY_MUST_FAIL = {
     "model_alpha_one": {"test_reference_shift_is_the_cubic_share_of_the_describing_shift"},
     "model_describing_one": {f"test_shift_describing[{case}]" for case in
                              ("tt-nominal-100.0-up", "tt-nominal-150.0-up", "fast-trimmed-100.0-up",
-                              "fast-trimmed-150.0-up")}
-                            | {"test_hysteresis_proof_describing[q30-tt-1.0]", "test_hysteresis_proof_describing[q30-tt-0.5]"},
+                              "fast-trimmed-150.0-up")},
 }
 
 

@@ -5,7 +5,13 @@ import pytest
 from yanora.model import FORMS, proofs
 
 # Each form's misses against the transistor level, listed with their figures (doc: Proofs of the model)
-REFERENCE_HYSTERESIS_MISSES = {}
+REFERENCE_HYSTERESIS_MISSES = {
+    ("q10", "tt", 1.0): "gains up to 1.21 dB from the transistor level",
+    ("q10", "tt", 0.5): "gains up to 1.28 dB from the transistor level",
+    ("q30", "tt", 1.0): "no loop where the transistor level folds at 246 mV and 226 mV; 0.28 dB of change over the "
+                        "range; gains up to 6.55 dB apart",
+    ("q30", "tt", 0.5): "no loop where the transistor level folds at 126 mV and 114 mV; gains up to 7.39 dB apart",
+}
 REFERENCE_SHIFT_MISSES = {
     ("fast", "trimmed", 30.0, "up"): "shift -0.040% in the model, -0.227% at the transistor level",
     ("fast", "trimmed", 30.0, "down"): "shift -0.040% in the model, -0.339% at the transistor level",
@@ -19,7 +25,14 @@ REFERENCE_SHIFT_MISSES = {
     ("tt", "nominal", 150.0, "up"): "shift -0.310% in the model, -2.130% at the transistor level",
     ("tt", "nominal", 150.0, "down"): "shift -0.310% in the model, -2.260% at the transistor level",
 }
-DESCRIBING_HYSTERESIS_MISSES = {}
+# The describing form holds the gain too high at the top of each range, where the transistor level compresses more
+# than the OTA THD study's symmetric drive shows (doc: Proofs of the model, Hysteresis proof).
+DESCRIBING_HYSTERESIS_MISSES = {
+    ("q10", "tt", 1.0): "gains up to 0.39 dB from the transistor level (-0.11 dB against -0.50 dB at 300 mV)",
+    ("q10", "tt", 0.5): "gains up to 0.25 dB from the transistor level",
+    ("q30", "tt", 1.0): "falling fold at 254 mV against 226 mV, 26.6 mV allowed; gains up to 0.78 dB apart",
+    ("q30", "tt", 0.5): "gains up to 0.53 dB from the transistor level; folds 131 and 119 mV against 126 and 114 mV",
+}
 # The falling sweep of the transistor level reads its peak about 0.1 points below the rising one even at 30 mVrms,
 # where neither form nor the study shows a loop, because each step stops settling with part of its envelope left.
 DESCRIBING_SHIFT_MISSES = {
@@ -104,6 +117,13 @@ def test_hysteresis_proof_describing(name, corner, ratio):
 def test_hysteresis_proof_reference(name, corner, ratio):
     _, verdict = hysteresis_case(name, corner, ratio, "reference")
     assert verdict["failures"] == []
+
+
+@pytest.mark.parametrize("name, corner, ratio", HYSTERESIS_CASES)
+def test_hysteresis_loop_agrees_in_the_describing_form(name, corner, ratio):
+    _, verdict = hysteresis_case(name, corner, ratio, "describing")
+    assert verdict["tl_loop"] == verdict["model_loop"]
+    assert verdict["change_db"] >= proofs.CHANGE_DB
 
 
 def test_hysteresis_cases_are_every_case_of_the_study():

@@ -19,9 +19,9 @@ def test_committed_amplitude_steps_repeat_on_the_schematic(tmp_path):
     grid = {POINT: hysteresis.GRIDS[POINT][:STEPS]}
     cells = {"q10": [CELLS / f"{name}.spice" for name in hysteresis.INCLUDES]}
     fresh = hysteresis.measure([POINT], corners(), 1, tmp_path, cells, grids=grid)
-    stored = [row for row in hysteresis.load(proofs.HYSTERESIS)
-              if (row["case"], row["corner"], row["ibias_ratio"]) == POINT and row["direction"] == "up"
-              and row["step"] < STEPS]
+    stored = sorted((row for row in hysteresis.load(proofs.HYSTERESIS)
+                     if (row["case"], row["corner"], row["ibias_ratio"]) == POINT and row["direction"] == "up"),
+                    key=lambda row: row["step"])[:STEPS]
     fresh = [row for row in fresh if row["direction"] == "up"]
     assert len(stored) == len(fresh) == STEPS
     for old, new in zip(sorted(stored, key=lambda row: row["step"]), sorted(fresh, key=lambda row: row["step"])):

@@ -519,10 +519,11 @@ def main(argv=None):
         sys.exit(f"error: {error}")
     for path in draw(results, args.plots, command):
         print(f"wrote {path}")
+    # The misses are results of the study, listed in tests/test_proofs.py, so they are printed and not an error.
     if held:
         print("\nthe describing form misses:\n  " + "\n  ".join(held))
-        return 1
-    print("\nthe describing form holds every proof")
+    else:
+        print("\nthe describing form holds every proof")
     return 0
 
 

@@ -60,7 +60,7 @@ GRIDS = {
     ("q30", "tt", 0.5): ramp(10, (90, 10), (170, 2.5)),
 }
 CASES = tuple(GRIDS)
-# The pool starts the longest runs first (q30 at 0.5x took more than 94 minutes, the others 6 to 44).
+# The pool starts the longest runs first (30 and 24 minutes for the q30 cases, under 4 for each q10 case).
 RUN_ORDER = (("q30", "tt", 0.5), ("q30", "tt", 1), ("q10", "tt", 0.5), ("q10", "tt", 1))
 
 
