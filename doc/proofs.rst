@@ -561,4 +561,4 @@ Weaknesses
 Run time
 --------
 
-On the machine of these runs the τQ study took 131 s on 2 cores (``--jobs 2``), the large-signal study 33.5 minutes on 2 cores (``--jobs 2``, 972 steps) and the hysteresis study 31.7 minutes with ``--jobs 4`` on 4 cores, where its longest case (the copy at 0.5×) set the wall time. On 2 cores its four cases run two at a time, which we estimate at about 45 minutes. The proofs themselves take 14 s. In ``make check`` the short forms take about a minute, the fault runs on copies about 30 s, and the fresh transistor-level runs about 45 s.
+On the machine of these runs the τQ study took 131 s on 2 cores (``--jobs 2``), the large-signal study 33.5 minutes on 2 cores (``--jobs 2``, 972 steps) and the hysteresis study 30.9 minutes on 2 cores (``--jobs 2``). The committed hysteresis data come from a second run with ``--jobs 4`` on 4 cores (31.7 minutes, set by the copy at 0.5×), which gave every step within 5·10⁻⁶ dB of the first, with the same periods. The proofs themselves take 14 s. In ``make check`` the short forms take about a minute, the fault runs on copies about 30 s, and the fresh transistor-level runs about 45 s.

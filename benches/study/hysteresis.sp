@@ -18,10 +18,7 @@ Cload out 0 {cload}
 * step.ngs alters the four DC sources between a stop and a resume. Bin reads 0 V at the operating point,
 * so the ac source in series puts 1 V on IN for the peak search.
 * Every step drives at the same frequency, so Bin follows the time alone and leaves vt0 and vph unread.
-* At each change step.ngs moves vt0 on by the length of the step before and takes vph modulo 2 pi, so the
-* first Newton iteration after the resume, which linearises Bin about the old values, moved its phase by
-* 2 pi for every period of that step (about 20 V on IN at 0.15 V after 24 periods). With vt0 and vph in
-* Bin, the q10 case at tt aborted at its 49th step with a timestep too small.
+* step.ngs holds both at 0 while the frequency stays, so this is the same drive.
 Vamp amp 0 dc 0
 Vfreq freq 0 dc 1meg
 Vt0 t0 0 dc 0

@@ -68,7 +68,7 @@ These two commands are all that a new user runs. On first use `make` creates `.v
 
 Both need `PDK_ROOT` set and `python3` (3.11 or newer) on the path. The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for the kit. `make check` is what CI runs.
 
-`make study` runs the OTA studies outside CI: the THD curves of the OTA cells over amplitude, corner and IBIAS (`doc/data/ota_thd.csv`), the loop OTA's Gm, spread, reach, excess phase and output conductance against the length of its degeneration resistor (`doc/data/ota_tradeoff.csv`), and the Gm, excess phase and admittances of each OTA in its filter role over corner, IBIAS and frequency (`doc/data/ota_roles.csv`). `JOBS` ngspice runs go at once (2 by default), one thread each, and took about 4 minutes in all on 2 cores. From these files it then writes the nonlinear model's predictions for the nominal filter (`doc/data/model_predictions.csv`) and draws the model's amplitude loop and frequency sweep (`doc/model_jump.png`, `doc/model_sweep.png`). Last it draws 60 mismatch samples of two loop OTAs on one bias cell and prints the part of their Gm that they share (`yanora.study.loop_mismatch`). Then it writes the transistor-level data of the model's proofs: the `.ac` fits of the filter and of its Q = 30 study copy (`doc/data/tau_q_ac.csv`, `doc/data/q30_roles.csv`), the stepped frequency sweeps at 30, 100 and 150 mVrms (`doc/data/large_signal.csv`) and the stepped amplitude sweeps at 0.97·f0 (`doc/data/hysteresis.csv`), and runs the τQ, hysteresis and frequency-shift proofs of both forms of the model on them (`yanora.model.proofs`, design note "Proofs of the model"). The τQ study took 131 s and the large-signal study 33.5 minutes on 2 cores, and the hysteresis study 31.7 minutes with 4 jobs on 4 cores (on 2 cores its cases run two at a time, estimated at about 45 minutes).
+`make study` runs the OTA studies outside CI: the THD curves of the OTA cells over amplitude, corner and IBIAS (`doc/data/ota_thd.csv`), the loop OTA's Gm, spread, reach, excess phase and output conductance against the length of its degeneration resistor (`doc/data/ota_tradeoff.csv`), and the Gm, excess phase and admittances of each OTA in its filter role over corner, IBIAS and frequency (`doc/data/ota_roles.csv`). `JOBS` ngspice runs go at once (2 by default), one thread each, and took about 4 minutes in all on 2 cores. From these files it then writes the nonlinear model's predictions for the nominal filter (`doc/data/model_predictions.csv`) and draws the model's amplitude loop and frequency sweep (`doc/model_jump.png`, `doc/model_sweep.png`). Last it draws 60 mismatch samples of two loop OTAs on one bias cell and prints the part of their Gm that they share (`yanora.study.loop_mismatch`). Then it writes the transistor-level data of the model's proofs: the `.ac` fits of the filter and of its Q = 30 study copy (`doc/data/tau_q_ac.csv`, `doc/data/q30_roles.csv`), the stepped frequency sweeps at 30, 100 and 150 mVrms (`doc/data/large_signal.csv`) and the stepped amplitude sweeps at 0.97·f0 (`doc/data/hysteresis.csv`), and runs the τQ, hysteresis and frequency-shift proofs of both forms of the model on them (`yanora.model.proofs`, design note "Proofs of the model"). The τQ study took 131 s and the large-signal study 33.5 minutes on 2 cores, and the hysteresis study 30.9 minutes on 2 cores (a second run with 4 jobs on 4 cores, 31.7 minutes, gave the same steps within 5·10⁻⁶ dB).
 
 `yanora.model` is the nonlinear model of the reference paper, "Impact of OTA Nonlinearities on the Performance of Continuous-Time OTA-C Bandpass Filters" (Hiser and Geiger), with its Table 1 proof, jump resonance and the predictions from the OTA cells (design note "Nonlinear model"), in the reference's form and in a describing-function form. Its proofs, and the short forms of its proofs against the transistor-level filter, run in `make check`.
 
