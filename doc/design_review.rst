@@ -161,6 +161,9 @@ The fifth review wired the landed OTA cells as the plan's filter. Its cases are 
    * - W3
      - The loop OTA's offset adds second harmonic at the fast trimmed bias, and thd_mc draws mismatch only at tt.
      - The project row thd_mc_fast, 20 samples at the fast corner. It misses on the schematic: 6 of 20 samples read over 1%, worst 1.50%, because samples whose f0 sits high trim deeper. It is listed under bandpass:spec:thd_mc in the pending list, with the lever that the sizing search must take.
+   * - W4
+     - Near a fold the envelope slows without bound, so a fixed settling count places the transistor-level jump wrongly, and steps between the two folds read far apart.
+     - The hysteresis study settles each step until OUT changes by under 0.1% in a period, with at most 400 periods. On the copy the steps slow from about 30 periods to 255 and 320 periods at the folds. The proof compares the folds within 10% plus half of each fold's step and the gains only a step away from the folds, leaving out the steps between the model's fold and the transistor level's. The copy folds at 246 mV and 226 mV (tt, 1×) and 126 mV and 114 mV (0.5×). The describing form agrees on the loop in all four cases and places three of four folds within the tolerance, but misses the 0.2 dB by up to 0.78 dB, a listed miss (pending yanora:proof:hysteresis).
    * - W5
      - One ``units`` field for A and B of an array ties a cut of C6 to C7.
      - C6 and C7 are cap_array records of their own in ``design/bandpass.toml``, C6 with 16 units a side. ``tests/test_bandpass_records.py`` holds that a quarter cut leaves a valid record and C7 alone, and the c6_quarter_cut fault fails spec:f0 (1.370 MHz at fast).

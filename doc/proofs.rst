@@ -6,7 +6,7 @@ The nonlinear model of the design note "Nonlinear model" is held against the tra
 Study copy at Q = 30
 --------------------
 
-At Q = 10 and nominal bias the loop OTAs lag only 0.03° to 0.13°, so a reversed or doubled θp changes Q by under 4% and no proof could tell the sense of the lag. ``yanora.study.q30`` writes a copy of ``design/ota.toml`` whose gain and damping OTAs divide their pair's current by 30 instead of 10 (30 diode islands in each divider), and netlists it into the study's run folder. gm4 and gm5 fall to a third, so the unenhanced Q rises to about 29 while the gain stays near 0 dB. The loop OTAs, the bias cell and the capacitor arrays are those of the filter, so the loop lags exactly as in the filter. At 0.5× IBIAS the lag grows to 0.27° at tt, τQ is 1.17, and a reversed or doubled lag moves the predicted Q by 20% to 25%.
+At Q = 10 and nominal bias the loop OTAs lag only 0.03° to 0.12°, so a reversed or doubled θp changes Q by under 4% and no proof could tell the sense of the lag. ``yanora.study.q30`` writes a copy of ``design/ota.toml`` whose gain and damping OTAs divide their pair's current by 30 instead of 10 (30 diode islands in each divider), and netlists it into the study's run folder. gm4 and gm5 fall to a third, so the unenhanced Q rises to about 29 while the gain stays near 0 dB. The loop OTAs, the bias cell and the capacitor arrays are those of the filter, so the loop lags exactly as in the filter. At 0.5× IBIAS the lag grows to 0.27° at tt, τQ is 1.17, and a reversed or doubled lag moves the predicted Q by 20% to 25%.
 
 Data
 ----
@@ -40,7 +40,7 @@ The transistor-level data are written by ``make study`` (outside CI) and committ
 
 The model's Q is the Q of the loaded circuit of ``yanora.model.predict`` (Gm, θp, the lags of gm4 and gm5 and the OTAs' admittance on vo and vm, from the role study), read on its own response by the same biquad fit that the τQ study applies to the transistor-level ``.ac``. The fit takes the points of the −3 dB band of an 80-point grid in steps of f0/(20·Q) and fits 1/H of a bandpass biquad whose numerator carries a lag rising with frequency (the lag of gm4). The role figures are read at the model's own small-signal peak. C6 and C7 are the record's arrays scaled by the corner's MIM factor (``cap_cpara`` of the kit's capacitor corner library, 1.1 at slow and 0.9 at fast) with the 0.1 pF OUT load on C7. With the typical capacitance at every corner the model's f0 missed by ±9.6% at slow and fast, θp and the Gm values were read at the wrong frequency, and Q moved by up to 3%.
 
-The proof holds the model's Q within 5% of the fitted Q at every case. The columns θp reversed and θp doubled give the model's Q with the lag's sense or size changed, and on the copy at 0.5× both fall outside 5%, so the proof can tell them. Q·τQ, eq. (8) is the closed form on the loaded damping sum, for comparison. The table is printed by ``python -m yanora.model.proofs`` (run at commit COMMIT).
+The proof holds the model's Q within 5% of the fitted Q at every case. The columns θp reversed and θp doubled give the model's Q with the lag's sense or size changed, and on the copy at 0.5× both fall outside 5%, so the proof can tell them. Q·τQ, eq. (8) is the closed form on the loaded damping sum, for comparison. The table is printed by ``python -m yanora.model.proofs`` (run at commit 4477ef6).
 
 .. list-table::
    :header-rows: 1
@@ -136,14 +136,14 @@ The proof holds the model's Q within 5% of the fitted Q at every case. The colum
      - 32.68
 
 
-The model reads Q 0.2% to 0.7% high at every case. The filter at nominal bias cannot tell the sense of the lag (a reversed θp lowers Q by 1% to 3.5%), which is why the copy is run. At 1× the copy's lag is 0.08°, and a doubled θp moves its Q by only 5%.
+The model reads Q 0.2% to 0.7% high at every case. The filter at nominal bias cannot tell the sense of the lag (a reversed θp lowers Q by 0.5% to 3.5%), which is why the copy is run. At 1× the copy's lag is 0.08°, and a doubled θp moves its Q by only 5%.
 
 Frequency-shift proof
 ---------------------
 
 The large-signal study drives the filter at a fixed input over ratios 0.900 to 1.030 of its small-signal f0 in steps of 0.005, rising and then falling, one settled ``.tran`` step a point from the last point's state. The input peak is √2 times 30, 100 or 150 mVrms over the small-signal peak gain. Each step settles until OUT's peak-to-peak and its fundamental change by under 0.1% from one period to the next, with at most 200 periods, and every step of the study settled. The peak of a sweep is the top of the parabola through the largest gain and its two neighbours. The model steps the same ratios of its own small-signal f0 with the same input rule, through ``yanora.model.sweep``, carrying the node amplitudes from step to step, and its peak is found the same way.
 
-A form meets a case when its shift lies within 0.05 points plus 20% of the transistor level's shift. The 0.05 points are the parabola's and the grid's resolution, and the 20% is what we allow for the symmetric drive of the OTA THD study against the single-ended drive of the OTAs in the filter. The comparison is made at tt and nominal bias and at the fast corner's trimmed bias (0.50×, whose OTA figures are the tabled 0.5× ones). The table is printed by ``python -m yanora.model.proofs`` (run at commit COMMIT).
+A form meets a case when its shift lies within 0.05 points plus 20% of the transistor level's shift. The 0.05 points are the parabola's and the grid's resolution, and the 20% is what we allow for the symmetric drive of the OTA THD study against the single-ended drive of the OTAs in the filter. The comparison is made at tt and nominal bias and at the fast corner's trimmed bias (0.50×, whose OTA figures are the tabled 0.5× ones). The table is printed by ``python -m yanora.model.proofs`` (run at commit 4477ef6).
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ Hysteresis proof
 
 The hysteresis study drives the filter and the copy at 0.97 of their small-signal f0 with input peaks stepped up and then back down over the same list, one settled ``.tran`` step an amplitude from the last step's state. A step settles when OUT's peak-to-peak and fundamental change by under 0.1% in a period, with at most 400 periods. The fine steps (7.5 mV, 5 mV, 4 mV and 2.5 mV) lie across the expected folds. The model steps the same inputs at 0.97 of its own small-signal f0. A step whose gain changes by more than 1 dB from the step before marks a fold, and a loop is present where the rising and falling gains differ by more than 1 dB at a step.
 
-A form passes a case when it agrees with the transistor level on whether there is a loop, shows at least 0.3 dB of gain change over the range, places each fold within 10% of the transistor level's fold plus half of each fold's step, and holds the gain within 0.2 dB at every step at least one step away from the folds. Between the model's fold and the transistor level's the two sit on different branches, so those steps are left out with the folds. The fold amplitude goes as the inverse square root of the compression, so the 20% of compression that the shift proof allows moves a fold by about 10%. The table is printed by ``python -m yanora.model.proofs`` (run at commit COMMIT). The worst gain error counts the steps that were compared.
+A form passes a case when it agrees with the transistor level on whether there is a loop, shows at least 0.3 dB of gain change over the range, places each fold within 10% of the transistor level's fold plus half of each fold's step, and holds the gain within 0.2 dB at every step at least one step away from the folds. Between the model's fold and the transistor level's the two sit on different branches, so those steps are left out with the folds. The fold amplitude goes as the inverse square root of the compression, so the 20% of compression that the shift proof allows moves a fold by about 10%. The table is printed by ``python -m yanora.model.proofs`` (run at commit 4477ef6). The worst gain error counts the steps that were compared.
 
 .. list-table::
    :header-rows: 1
@@ -374,11 +374,11 @@ On the copy the transistor-level steps slow near each fold, from about 30 period
 
 .. figure:: proofs_hysteresis_q10.png
 
-   The Q = 10 filter at tt, 1× and 0.5× IBIAS, 0.97·f0: the transistor level and both forms, rising and falling (generated by ``python -m yanora.model.proofs``, run at commit COMMIT).
+   The Q = 10 filter at tt, 1× and 0.5× IBIAS, 0.97·f0: the transistor level and both forms, rising and falling (generated by ``python -m yanora.model.proofs``, run at commit 4477ef6).
 
 .. figure:: proofs_hysteresis_q30.png
 
-   The Q = 30 copy at tt, 1× and 0.5× IBIAS, 0.97·f0 (generated by ``python -m yanora.model.proofs``, run at commit COMMIT).
+   The Q = 30 copy at tt, 1× and 0.5× IBIAS, 0.97·f0 (generated by ``python -m yanora.model.proofs``, run at commit 4477ef6).
 
 THD at the large-signal peak
 ----------------------------
