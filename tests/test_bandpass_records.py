@@ -81,7 +81,7 @@ def test_load_at_each_end_of_its_range(cload):
     (lambda table: table.update(gm3="ota_folded"), "bandpass: gm3 = 'ota_folded' is no cell of the OTA records"),
     (lambda table: table.pop("c6"), "bandpass: missing capacitor c6"),
     (lambda table: table.update(c7=2.5), "bandpass: capacitor c7 is a table"),
-    (lambda table: table["c7"].update(kind="rppd_segment"), "bandpass: capacitor c7 is a 'rppd_segment', but the filter takes cap_array"),
+    (lambda table: table["c7"].update(kind="rppd_segment"), "bandpass: capacitor c7 is a 'rppd_segment', but the filter takes cap_array or cap_array_strip"),
     (lambda table: table["c6"].update(units=14), "bandpass_c6: units = 14 must be a multiple of 4"),
     (lambda table: table["c6"].update(unit=7.152), "bandpass_c6: unit = 7.152 is not on the 0.005 um grid"),
     (lambda table: table["c7"].pop("unit"), "bandpass_c7: missing unit"),

@@ -197,7 +197,8 @@ def test_cap_array_sides_share_their_centre(units):
 
 def test_cap_arrays_of_the_design_share_their_centre():
     arrays = [record for record in records.load().values() if isinstance(record, records.CapArray)]
-    assert [record.name for record in arrays] == [f"cap_array_{size}" for size in records.SIZES]
+    assert [record.name for record in arrays] == [f"cap_array{kind}_{size}" for kind in ("", "_strip") for size in records.SIZES]
+    assert [record.dummy for record in arrays] == ["unit"] * 3 + ["strip"] * 3
     for record in arrays:
         rows = record.rows
         centres = [(sum(column for column, _ in places(rows, letter)), sum(line for _, line in places(rows, letter)))
@@ -268,6 +269,33 @@ def test_cap_array_limits():
         records.make("cap_array", "small", GOOD_CAP | {"units": 3})
 
 
+def test_cap_array_strip_limits():
+    # A strip narrower than two Vmim columns, or nearer the units than TM1.b allows between the plates, is refused.
+    with pytest.raises(records.RecordError, match="strip = 2.395 is below the minimum 2.4"):
+        records.make("cap_array_strip", "small", GOOD_CAP | {"strip": 2.395})
+    with pytest.raises(records.RecordError, match="strip_space = 1.725 is below the minimum 1.73"):
+        records.make("cap_array_strip", "small", GOOD_CAP | {"strip_space": 1.725})
+    record = records.make("cap_array_strip", "small", GOOD_CAP | {"strip": 2.4, "strip_space": 1.73})
+    assert (record.dummy, record.strip, record.strip_space) == ("strip", 2.4, 1.73)
+    assert records.make("cap_array_strip", "small", GOOD_CAP | {"strip": 3.0, "strip_space": 2.0}).strip == 3.0
+
+
+@pytest.mark.parametrize("kind, dummy, message", [
+    ("cap_array", "strip", "dummy = 'strip', but a cap_array record takes dummy = 'unit'"),
+    ("cap_array_strip", "unit", "dummy = 'unit', but a cap_array_strip record takes dummy = 'strip'"),
+    ("cap_array_strip", "strips", "dummy = 'strips', but a cap_array_strip record takes dummy = 'strip'"),
+    ("cap_array_strip", 2, "dummy = 2 is not a str"),
+])
+def test_cap_array_kind_holds_its_dummy(kind, dummy, message):
+    with pytest.raises(records.RecordError, match=message):
+        records.make(kind, "small", GOOD_CAP | {"dummy": dummy})
+
+
+def test_cap_array_dummy_outside_the_kinds_is_refused():
+    with pytest.raises(records.RecordError, match="dummy must be one of 'unit', 'strip', not 'ring'"):
+        records.CapArray(name="cap_array_ring", unit=5.0, units=8, dummy="ring").check()
+
+
 def test_cap_unit_top_metal_width():
     assert records.top_metal_width(2.395) == pytest.approx(1.26)
     assert records.top_metal_width(2.4) == pytest.approx(2.52)
@@ -276,7 +304,7 @@ def test_cap_unit_top_metal_width():
 
 def test_cap_arrays_of_the_design_load():
     arrays = {name: record.unit for name, record in records.load().items() if isinstance(record, records.CapArray)}
-    assert arrays == {"cap_array_small": 5.0, "cap_array_medium": 7.5, "cap_array_large": 7.5}
+    assert arrays == {f"cap_array{kind}_{size}": unit for kind in ("", "_strip") for size, unit in (("small", 5.0), ("medium", 7.5), ("large", 7.5))}
 
 
 # the kit's cmim PCell, drawn in KLayout

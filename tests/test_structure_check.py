@@ -61,13 +61,19 @@ def test_built_rows_and_arrays(built):
         elif name.startswith("mirror_cascoded"):
             assert (len(found.rows), len(found.arrays)) == (2, 0), name
             assert {island.polarity for island in found.islands} == {"p"}
-        elif name.startswith(("pair_interdigitated", "mirror_simple")):
+        elif name.startswith("pair_interdigitated"):
             assert (len(found.rows), len(found.arrays)) == (1, 0), name
+        elif name.startswith("mirror_simple"):
+            # The rungs between the folded rows keep them from forming an array.
+            assert (len(found.rows), len(found.arrays)) == (records.load()[name].fold, 0), name
         elif name.startswith("cap_array"):
-            units = records.load()[name].units
-            assert (len(found.rows), len(found.arrays), len(found.arrays[0])) == (units // 4 + 2, 1, units // 4), name
+            # A strip ring adds two rows, one for each end strip, which stand beside the matched rows.
+            record = records.load()[name]
+            units, strips = record.units, record.dummy == "strip"
+            assert (len(found.rows), len(found.arrays), len(found.arrays[0])) == (units // 4 + 2 + 2 * strips, 1, units // 4), name
             assert {island.polarity for island in found.islands} == {"mim"}
             assert sum(not island.dummy for island in found.islands) == 2 * units, name
+            assert sum(island.dummy for island in found.islands) == (4 if strips else len(found.islands) - 2 * units), name
 
 
 # A dummy whose top plate no longer reaches c is a capacitor on a net of its own, so no row keeps its dummies.
@@ -81,7 +87,7 @@ def test_built_cap_array_with_floating_dummy_tops_fails(built, tmp_path):
 
 
 # A pair loses its islands from Activ and a MIM array its units from MIM.
-@pytest.mark.parametrize("name, layer", [("pair_common_centroid_medium", "Activ"), ("cap_array_small", "MIM")])
+@pytest.mark.parametrize("name, layer", [("pair_common_centroid_medium", "Activ"), ("cap_array_small", "MIM"), ("cap_array_strip_small", "MIM")])
 @pytest.mark.parametrize("side", ["top", "bottom"])
 def test_built_array_without_a_dummy_row_fails(built, tmp_path, name, layer, side):
     rows = structure.inspect(built[name], name).rows

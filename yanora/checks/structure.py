@@ -87,7 +87,9 @@ def inspect(path, cell_name):
 
     A MIM unit counts as an island of its own, whose top plate stands for the gates and whose bottom plate on Metal5 for
     the diffusions, so that a dummy unit has both plates on one net. MIM units make rows and arrays of their own, between
-    which only MIM ends a row, and they need no ring.
+    which only MIM ends a row, and they need no ring. A MIM row may also end on a dummy strip beside it: the nearest MIM
+    past that end within the row's height, a dummy that spans the row's whole height. A strip above or below an array
+    is a row of one dummy and counts as its dummy row when it spans the array's row.
     """
     layout, cell = _read(path, cell_name)
     dbu = layout.dbu
@@ -139,7 +141,7 @@ def inspect(path, cell_name):
         if not row.matched:
             continue
         for end, island in (("left", row.islands[0]), ("right", row.islands[-1])):
-            if not island.dummy:
+            if not island.dummy and not _strip_beside(islands, row, end):
                 findings.append(f"end dummy missing at the {end} end of the {_place(row.box, dbu, 'row')}")
 
     # COMMON-CENTROID ARRAYS
@@ -212,6 +214,20 @@ def _activ_between(region, box):
     if box.width() <= 2 or box.height() <= 2:
         return False
     return not region.interacting(kdb.Region(box.enlarged(-1, -1))).is_empty()
+
+
+def _strip_beside(islands, row, end):
+    """Whether a MIM row ends on a dummy strip: the nearest MIM past the end within the row's height is a dummy that
+    spans that height."""
+    box = row.box
+    if row.islands[0].polarity != "mim":
+        return False
+    band = [island for island in islands if island.polarity == "mim" and island.box.bottom < box.top and island.box.top > box.bottom]
+    if end == "left":
+        nearest = max((island for island in band if island.box.right <= box.left), key=lambda island: island.box.right, default=None)
+    else:
+        nearest = min((island for island in band if island.box.left >= box.right), key=lambda island: island.box.left, default=None)
+    return nearest is not None and nearest.dummy and nearest.box.bottom <= box.bottom and nearest.box.top >= box.top
 
 
 def _arrays(matched, between):

@@ -130,27 +130,50 @@ def tie_ring(canvas, x1, y1, x2, y2, implant, well=None):
 
     A well, where given, covers the inner box and the ring.
     """
+    return tie_ladder(canvas, [pya.DBox(x1, y1, x2, y2)], implant, well)
+
+
+def tie_ladder(canvas, boxes, implant, well=None):
+    """A closed tie ring around inner boxes stacked bottom to top, with a rung of the ring across each gap between them.
+    Returns the outer box.
+
+    The implant starts at each inner box. A gap must hold at least one side of the ring, else an error. A well, where
+    given, covers the inner boxes, the rungs and the ring.
+    """
     band = contact_band()
     enclosure = IMPLANT_ENCLOSURE[implant]()
-    box = pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
-    inner = box.enlarged(enclosure, enclosure)
-    outer_activ = inner.enlarged(band, band)
-    activ = pya.Region(_dbu(canvas, outer_activ)) - pya.Region(_dbu(canvas, inner))
+    boxes = [pya.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top)) for box in boxes]
+    inner = [box.enlarged(enclosure, enclosure) for box in boxes]
+    for lower, upper in zip(inner, inner[1:]):
+        if upper.bottom - lower.top < band - 1e-9:
+            raise ValueError(f"the gap between the inner boxes {lower} and {upper} holds no {implant} tie rung")
+    span = pya.DBox()
+    for box in inner:
+        span += box
+    outer_activ = span.enlarged(band, band)
+    activ = pya.Region(_dbu(canvas, outer_activ))
+    for box in inner:
+        activ -= pya.Region(_dbu(canvas, box))
     canvas.region("Activ", activ)
     canvas.region("Metal1", activ)
     outer = outer_activ.enlarged(enclosure, enclosure)
-    canvas.region(implant, pya.Region(_dbu(canvas, outer)) - pya.Region(_dbu(canvas, box)))
+    doped = pya.Region(_dbu(canvas, outer))
+    for box in boxes:
+        doped -= pya.Region(_dbu(canvas, box))
+    canvas.region(implant, doped)
     if well:
         margin = WELL_ENCLOSURE[well]()
         canvas.box(well, outer_activ.left - margin, outer_activ.bottom - margin, outer_activ.right + margin, outer_activ.top + margin)
 
-    # contacts, the sides clear of the corner rows
+    # contacts, the sides clear of the rows across
     edge = kit.rule("Cnt_c")
     clear = kit.rule("Cnt_b") - edge
-    canvas.contacts(outer_activ.left + edge, outer_activ.bottom + edge, outer_activ.right - edge, inner.bottom - edge)
-    canvas.contacts(outer_activ.left + edge, inner.top + edge, outer_activ.right - edge, outer_activ.top - edge)
-    canvas.contacts(outer_activ.left + edge, inner.bottom + clear, inner.left - edge, inner.top - clear)
-    canvas.contacts(inner.right + edge, inner.bottom + clear, outer_activ.right - edge, inner.top - clear)
+    across = [outer_activ.bottom] + [y for box in inner for y in (box.bottom, box.top)] + [outer_activ.top]
+    for bottom, top in zip(across[0::2], across[1::2]):
+        canvas.contacts(outer_activ.left + edge, bottom + edge, outer_activ.right - edge, top - edge)
+    for box in inner:
+        canvas.contacts(outer_activ.left + edge, box.bottom + clear, box.left - edge, box.top - clear)
+        canvas.contacts(box.right + edge, box.bottom + clear, outer_activ.right - edge, box.top - clear)
     return outer
 
 

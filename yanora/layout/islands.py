@@ -26,14 +26,15 @@ class Island:
         return self.strips[1::2]
 
 
-def row(canvas, device, w, l, fingers, letters, x=0.0, y=0.0):
+def row(canvas, device, w, l, fingers, letters, x=0.0, y=0.0, dummy_fingers=None):
     """One PCell an island along a row from (x, y), spaced by the Activ space under one ThickGateOx.
 
-    w is one finger's width. Every letter, dummies included, is drawn alike.
+    w is one finger's width. Every letter is drawn alike, but a dummy D has dummy_fingers fingers where given.
     """
-    params = {"w": f"{w * fingers:g}u", "l": f"{l:g}u", "ng": fingers}
     islands = []
     for letter in letters:
+        count = dummy_fingers if letter == "D" and dummy_fingers else fingers
+        params = {"w": f"{w * count:g}u", "l": f"{l:g}u", "ng": count}
         child = canvas.pcell(device, params, x, y)
         island = Island(letter,
                         bounds(canvas.child_shapes(child, "Activ", x=x, y=y)),
@@ -41,9 +42,9 @@ def row(canvas, device, w, l, fingers, letters, x=0.0, y=0.0):
                         bounds(canvas.child_shapes(child, "pSD", x=x, y=y)),
                         canvas.child_shapes(child, "Metal1", x=x, y=y),
                         canvas.child_shapes(child, "GatPoly", x=x, y=y))
-        if len(island.fingers) != fingers or len(island.strips) != fingers + 1:
+        if len(island.fingers) != count or len(island.strips) != count + 1:
             raise RuntimeError(f"the {device} PCell drew {len(island.fingers)} gates and "
-                               f"{len(island.strips)} Metal1 strips for ng = {fingers}")
+                               f"{len(island.strips)} Metal1 strips for ng = {count}")
         islands.append(island)
         x = draw.snap_up(island.activ.right + kit.rule("Act_b"))
 

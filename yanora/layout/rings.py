@@ -1,3 +1,5 @@
+import pya
+
 from . import draw
 
 
@@ -17,12 +19,23 @@ def ring_nwell(layout, record):
 
 def psub_ring(canvas, x1, y1, x2, y2):
     """A pSD tie ring around the box, on VSS, labelled on its lower side. Returns the outer box."""
-    return _labelled(canvas, draw.tie_ring(canvas, x1, y1, x2, y2, "pSD"), "pSD", "VSS")
+    return psub_ladder(canvas, [pya.DBox(x1, y1, x2, y2)])
 
 
 def nwell_ring(canvas, x1, y1, x2, y2):
     """An nSD tie ring in an NWell that also covers the box, on VDD, labelled on its lower side. Returns the outer box."""
-    return _labelled(canvas, draw.tie_ring(canvas, x1, y1, x2, y2, "nSD", well="NWell"), "nSD", "VDD")
+    return nwell_ladder(canvas, [pya.DBox(x1, y1, x2, y2)])
+
+
+def psub_ladder(canvas, boxes):
+    """A pSD tie ring around boxes stacked bottom to top, with a rung between each two, on VSS, labelled on its lower side."""
+    return _labelled(canvas, draw.tie_ladder(canvas, boxes, "pSD"), "pSD", "VSS")
+
+
+def nwell_ladder(canvas, boxes):
+    """An nSD tie ring around boxes stacked bottom to top, with a rung between each two, in an NWell that covers them all,
+    on VDD, labelled on its lower side."""
+    return _labelled(canvas, draw.tie_ladder(canvas, boxes, "nSD", well="NWell"), "nSD", "VDD")
 
 
 def _labelled(canvas, outer, implant, net):

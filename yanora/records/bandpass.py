@@ -12,6 +12,7 @@ ROLES = {"bias": "bias", "gm4": "symmetric", "gm5": "symmetric", "gm2": "loop", 
 
 # The capacitors and the node that each holds
 CAPACITORS = {"c7": "vo", "c6": "vm"}
+CAPACITOR_KINDS = ("cap_array", "cap_array_strip")
 
 LOAD_RANGE = (0.0, 0.2)     # OUT load capacitance that the filter is specified for, pF
 
@@ -57,8 +58,8 @@ def make_bandpass(name, table, cells):
             raise RecordError(f"{name}: capacitor {part} is a table of its kind and fields, not {fields!r}")
         fields = dict(fields)
         kind = fields.pop("kind", None)
-        if kind != "cap_array":
-            raise RecordError(f"{name}: capacitor {part} is a {kind!r}, but the filter takes cap_array")
+        if kind not in CAPACITOR_KINDS:
+            raise RecordError(f"{name}: capacitor {part} is a {kind!r}, but the filter takes {' or '.join(CAPACITOR_KINDS)}")
         parts[part] = make_record(kind, f"{name}_{part}", fields)
     own = {key: value for key, value in table.items() if key not in CAPACITORS}
     values = typed_fields(Bandpass, name, own, skip=("name", *CAPACITORS), lengths=False)

@@ -9,6 +9,12 @@ SIZES = ("small", "medium", "large")
 
 VMIM_SPACE = 0.84          # space between Vmim in the kit's cmim PCell, its own figure and no tech-file rule
 
+# A strip narrower than two Vmim columns gets a TopMetal1 plate below TM1.a, and the plates of a strip and of an outer
+# unit 1.70 um apart break TM1.b.
+STRIP_WIDTH = 2.40
+STRIP_SPACE = 1.73
+DUMMIES = ("unit", "strip")
+
 
 @dataclasses.dataclass(frozen=True)
 class RppdSegment:
@@ -45,6 +51,8 @@ class MirrorSimple:
     fingers: int            # fingers an island, even, so every island ends on a source
     islands: int            # islands of the input device
     ratio: int              # output islands for each input island
+    fold: int = 1           # rows of islands, a tie bar between each two
+    dummy: str = "island"   # end dummies: "island", drawn as an island, or "finger", one finger of the same w and l
 
     @property
     def device(self):
@@ -55,9 +63,25 @@ class MirrorSimple:
         return {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}[self.polarity]
 
     @property
+    def rows(self):
+        """Island letters of each row, bottom row first: D dummy, A input, B output.
+
+        The A and B letters of one long row, centred where the counts allow, are cut into fold equal rows, each between
+        two dummies. Where that long row reads the same backwards, the rows turned by 180 degrees read the same, so
+        both sides share their centre in x and y.
+        """
+        letters = mirror_order(self.islands, self.islands * self.ratio)
+        size = len(letters) // self.fold
+        return ["D" + letters[start:start + size] + "D" for start in range(0, len(letters), size)]
+
+    @property
     def order(self):
-        """Island letters along the row: D dummy, A input, B output, centred where the counts allow."""
-        return "D" + mirror_order(self.islands, self.islands * self.ratio) + "D"
+        """Island letters of every row, bottom row first, as the netlist numbers the devices."""
+        return "".join(self.rows)
+
+    @property
+    def dummy_fingers(self):
+        return {"island": self.fingers, "finger": 1}[self.dummy]
 
     def check(self):
         if self.polarity not in ("n", "p"):
@@ -66,6 +90,13 @@ class MirrorSimple:
         _even_fingers(self)
         at_least(self, "islands", 1)
         at_least(self, "ratio", 1)
+        at_least(self, "fold", 1)
+        total = self.islands * (1 + self.ratio)
+        if total % self.fold:
+            raise RecordError(f"{self.name}: fold = {self.fold} must divide the {total} islands of A and B, "
+                              f"so that every row holds as many")
+        if self.dummy not in ("island", "finger"):
+            raise RecordError(f"{self.name}: dummy must be 'island' or 'finger', not {self.dummy!r}")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -175,6 +206,9 @@ class CapArray:
     name: str
     unit: float             # side of one square MIM unit, um
     units: int              # units of each of A and B, four in each matched row
+    dummy: str = "unit"     # the dummy ring: "unit", full units, or "strip", cmim strips
+    strip: float = STRIP_WIDTH          # width of a dummy strip, um
+    strip_space: float = STRIP_SPACE    # MIM space from a strip to the outer units, um
 
     device = "cmim"
     model = "cap_cmim"
@@ -209,6 +243,10 @@ class CapArray:
         at_least(self, "units", 4)
         if self.units % 4:
             raise RecordError(f"{self.name}: units = {self.units} must be a multiple of 4, the units of one side in a matched row")
+        if self.dummy not in DUMMIES:
+            raise RecordError(f"{self.name}: dummy must be one of {', '.join(map(repr, DUMMIES))}, not {self.dummy!r}")
+        at_least(self, "strip", STRIP_WIDTH)
+        at_least(self, "strip_space", STRIP_SPACE)
 
 
 def unit_capacitance(side):
@@ -265,12 +303,16 @@ KINDS = {
     "pair_interdigitated": PairInterdigitated,
     "pair_common_centroid": PairCommonCentroid,
     "cap_array": CapArray,
+    "cap_array_strip": CapArray,
 }
 
-# Kinds that share a record class hold these fields to one value, so that a cell's name tells its polarity.
+# Kinds that share a record class hold these fields to one value, so that a cell's name tells its polarity or its
+# dummies. A field left out takes the kind's value.
 FIXED = {
     "mirror_simple": {"polarity": "n"},
     "mirror_simple_pmos": {"polarity": "p"},
+    "cap_array": {"dummy": "unit"},
+    "cap_array_strip": {"dummy": "strip"},
 }
 
 
@@ -305,6 +347,7 @@ def make_record(kind, name, table):
         raise RecordError(f"{name}: a record is a table of fields, not {table!r}")
     values = typed_fields(KINDS[kind], name, table)
     for field, value in FIXED.get(kind, {}).items():
+        values.setdefault(field, value)
         if values[field] != value:
             raise RecordError(f"{name}: {field} = {values[field]!r}, but a {kind} record takes {field} = {value!r}")
     record = KINDS[kind](name=name, **values)
