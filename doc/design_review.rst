@@ -125,6 +125,31 @@ The third look at the OTA and a review of it, both outside the project, changed 
      - The headroom row swung only the output, while an input at VCM ± 141 mV takes about 120 mV off the pair's margin.
      - headroom swings each input and the output to VCM ± 141 mV in all eight combinations, with the cascode biases from ota_bias.
 
+Area levers and the datasheet
+-----------------------------
+
+A review of the plan's area levers (a ring of narrow MIM strips as dummies, the arrays placed over the OTAs) and of the datasheet's tables gave cases T1 to T4. T1 and T4 are covered by the compact primitives and the area function of the design note "Layout primitives". T2 waits for the datasheet and T3 for the OTA layouts, both open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - ID
+     - Failing case
+     - Row, run or test that covers it
+   * - T1
+     - A dummy strip at MIM.a width gets one Vmim column and a TopMetal1 plate narrower than TM1.a, and a strip 1.70 µm from the outer units breaks TM1.b.
+     - cap_array_strip at three sizes, with strips 2.40 µm wide and 1.73 µm from the outer units, passes DRC, LVS and extraction in ``signoff run signoff/primitives.toml``. The record refuses 2.395 µm and 1.725 µm (``tests/test_records.py``), and scratch arrays of 2.395 µm strips and of 1.70 µm spaces failed TM1.a and TM1.b in DRC. The structure check takes a strip as a dummy row or an end dummy, and the signoff fault dummy_strip_deleted (the strip above the matched rows taken out) is caught as ``dummy row missing``.
+   * - T2
+     - A datasheet that shows only the locked corners, which keep rppd typical, claims a coverage that was not judged.
+     - Not built yet (pending yanora:doc:datasheet).
+   * - T3
+     - Under an array the Metal5 plate loads the OTA's mirror node, which the lag budget feels.
+     - Not built yet, as the OTA layouts are not drawn (pending ota:spec rows).
+   * - T4
+     - With the arrays over the OTAs, the summed bounding-box area charges the search for OTA area that the filter does not pay.
+     - The objective stays the summed area, from ``yanora.layout.area``, which equals signoff's area figure on all 30 primitives (``tests/test_layout_area.py`` holds one of each kind within 1%). The blind spot is stated beside the sums in the design note "Layout primitives". The placed outline beside the sum waits for the sizing search (pending yanora:sizing:optuna).
+
 Fifth review: the landed OTA cells in a filter
 ----------------------------------------------
 

@@ -6,7 +6,7 @@ Every primitive is drawn from its record in ``design/primitives.toml`` by the la
 Cells
 -----
 
-Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``. W and L are given a side, as the total of every island.
+Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` at commit ab65e53. W and L are given a side, as the total of every island.
 
 .. list-table::
    :header-rows: 1
@@ -57,38 +57,38 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``. W
      - iin, iout, VSS
      - DABD
      - 2/1
-     - 14.9 × 4.4
-     - 65
+     - 12.2 × 4.4
+     - 53
    * - mirror_simple_medium
      - iin, iout, VSS
-     - DABBAD
+     - DABD over DBAD
      - 8/4
-     - 57.5 × 5.4
-     - 308
+     - 30.2 × 10.1
+     - 303
    * - mirror_simple_large
      - iin, iout, VSS
-     - DBABBABD
+     - DBABD over DBABD
      - 32/4, output 64/4
-     - 146.1 × 7.4
-     - 1075
+     - 39.4 × 22.1
+     - 870
    * - mirror_simple_pmos_small
      - iin, iout, VDD
-     - DABD
+     - DAD over DBD
      - 2/2
-     - 23.7 × 4.6
-     - 109
+     - 13.7 × 8.4
+     - 115
    * - mirror_simple_pmos_medium
      - iin, iout, VDD
-     - DABBAD
+     - DABD over DBAD
      - 8/4
-     - 58.3 × 5.6
-     - 325
+     - 31.0 × 10.4
+     - 321
    * - mirror_simple_pmos_large
      - iin, iout, VDD
-     - DBABD
+     - DBD over DAD over DBD
      - 8/4, output 16/4
-     - 49.0 × 7.6
-     - 371
+     - 21.7 × 21.2
+     - 460
    * - mirror_cascoded_small
      - iin, iout, vcas, VDD
      - DABD in both rows
@@ -114,7 +114,50 @@ Areas are the ``area_um2`` figures of ``signoff run signoff/primitives.toml``. W
      - inner box 5 × 5, 20 × 12, 60 × 40
      - 41, 288, 2546
 
-The common-centroid pairs have a full dummy row above and below the two matched rows and a dummy column at both ends of each matched row.
+The common-centroid pairs have a full dummy row above and below the two matched rows and a dummy column at both ends of each matched row. Rows of the simple mirrors are listed bottom first.
+
+Simple mirror
+-------------
+
+mirror_simple folds its islands into rows, so that its outline stays within 3:1. The record's ``fold`` cuts the one long row of A and B islands, centred as before, into that many equal rows, each between two end dummies, and a rung of the tie ring runs between each two rows. The rung is tie Activ, so the structure check takes the rows as rows of their own, each with its end dummies, and asks for no dummy rows. Where the long row reads the same backwards (ABBA, BABBAB, BAB), the rows turned by 180° read the same and A and B share their centre in x and y. Each row has its own iin and iout tracks on Metal2, its sources run down to the ring or rung below it, and Metal3 straps over the end dummies join the rows' tracks (iin at the left end, iout at the right). The bottom row's tracks carry the pins. With ``dummy = "finger"`` each end dummy is one finger of the devices' W and L, still tied to the rail, in place of a whole island.
+
+We chose each fold from builds of about 400 variants and kept the one of least area within 3:1, with each side's W and L unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - One row, at commit de65866 (µm, µm², ratio)
+     - Folded (µm, µm², ratio)
+     - Choice
+   * - mirror_simple_small
+     - 14.9 × 4.4, 65.0, 3.42
+     - 12.2 × 4.4, 53.0, 2.79
+     - one row with one-finger dummies (two rows took 72 µm²)
+   * - mirror_simple_medium
+     - 57.5 × 5.4, 307.9, 10.7
+     - 30.2 × 10.1, 303.3, 3.00
+     - two rows, DABD over DBAD
+   * - mirror_simple_large
+     - 146.1 × 7.4, 1075.1, 19.9
+     - 39.4 × 22.1, 869.6, 1.79
+     - fingers of 8 µm by 2 in place of 4 µm by 4, two rows
+   * - mirror_simple_pmos_small
+     - 23.7 × 4.6, 108.7, 5.18
+     - 13.7 × 8.4, 114.8, 1.63
+     - a row for each side, as one row is 4.1:1 even with one-finger dummies
+   * - mirror_simple_pmos_medium
+     - 58.3 × 5.6, 325.1, 10.4
+     - 31.0 × 10.4, 321.5, 2.98
+     - two rows, DABD over DBAD
+   * - mirror_simple_pmos_large
+     - 49.0 × 7.6, 371.4, 6.46
+     - 21.7 × 21.2, 459.6, 1.02
+     - B over A over B, as three islands make no two equal rows and one row is 5.3:1
+
+Two cells grow, because 3:1 cannot be reached in one row. The large NMOS mirror now has fingers of 8 µm (``ng=2`` an island in ``cells/``), with the same W a side. A row for each side of the NMOS medium mirror would take 3% less area than DABD over DBAD, and we kept the common centroid.
+
+The medium mirror's copy error is the same before and after the fold: 1.288%, 0.885% and 1.788% at tt, slow and fast on the extracted netlist, from ``signoff run signoff/primitives.toml`` at commit de65866 and at commit ab65e53. The bench is an operating point on a netlist with wiring capacitance only, and the devices did not change. With wire resistance extracted as well (``parasitics = "rc"`` in a scratch configuration) it read 1.299%, 0.895% and 1.801% before and 1.294%, 0.891% and 1.796% after.
 
 Split-source pairs
 ------------------
@@ -137,7 +180,7 @@ A record may also carry ``divide``, the input islands for each output island, wh
 Simple PMOS mirror
 ------------------
 
-mirror_simple_pmos is the simple mirror on VDD. It is the record and the drawing of the NMOS mirror_simple with ``polarity = "p"``, and the loader refuses a record of either kind that carries the other polarity. One pSD box covers the row of ``pmosHV`` islands, and the row sits inside an n-well tie ring, which ties every bulk to VDD. The dummies are tied to VDD, so LVS drops them.
+mirror_simple_pmos is the simple mirror on VDD. It is the record and the drawing of the NMOS mirror_simple with ``polarity = "p"``, and the loader refuses a record of either kind that carries the other polarity. One pSD box covers each row of ``pmosHV`` islands, and the rows sit inside an n-well tie ring with its rungs, which ties every bulk to VDD. The dummies are tied to VDD, so LVS drops them.
 
 We sized the three mirrors for the bias cell of an OTA with 2.5 µA a side, whose copies follow IBIAS from 0.25 to 4 times nominal.
 
@@ -159,6 +202,10 @@ MIM capacitor array
 
 cap_array holds two capacitors, A and B, built from SG13_dev ``cmim`` units (model ``cap_cmim``). Every unit sits on one Metal5 plate, which is the shared bottom plate c, and the top plates a and b are on TopMetal1. Each column of the matched rows belongs to one side, in the order ABBABAAB, with four units of each side in a row. A dummy row above and below and a dummy column at both ends close a ring of dummy units around them. Each column spans every matched row, so both sides share their centre in y, and the column order puts both centres on the middle column line in x.
 
+cap_array_strip is the same array with a ring of cmim strips in place of the dummy units. The record's ``dummy`` field chooses the ring (``unit`` or ``strip``), and each kind holds it to its own value. A strip is a ``cmim`` PCell 2.40 µm wide. The strips above and below lie beyond the buses and span the ring from end to end, and the strip at each end of the matched rows spans their height 1.73 µm from the outer units. Every strip has its top plate on c through TopVia1 on its outer side, as a dummy unit has, so LVS drops it.
+
+The kit's MIM mismatch depends on area alone, and a dummy only has to give the outer units the same edge as the inner ones, so a strip does the work of a dummy unit in a fraction of its area. The record refuses a strip narrower than 2.40 µm or nearer than 1.73 µm to the units. At 2.395 µm the PCell draws one Vmim column and a TopMetal1 plate 1.26 µm wide, and the strip array failed TM1.a in a scratch DRC (``signoff run`` with ``--only drc`` on a configuration that listed the scratch cells). At 1.70 µm the plates of a strip and an outer unit lie 1.61 µm apart in the small array and the same run failed TM1.b twice, where 1.73 µm passed. The builder widens the space beyond the record's where the PCell's plates overhang their MIM by more than 0.03 µm. It refuses a strip above the cmim PCell's 8 pF, which binds before the area rule MIM.g and would need a strip about 2,170 µm long.
+
 The top plates of a column are joined by one TopMetal1 strip. A's columns rise to the a bus above the matched rows and B's drop to the b bus below them. The column order read backwards with A and B exchanged is the same order, so the layout turned by 180° is the same layout with a and b exchanged, and each unit of A has the same wire as its twin in B. The dummies' top plates are joined on TopMetal1 in four groups, the two dummy rows and the two dummy columns, and reach c through TopVia1 on the outer side of the ring.
 
 .. list-table::
@@ -172,6 +219,7 @@ The top plates of a column are joined by one TopMetal1 strip. A's columns rise t
      - C a side (fF)
      - Outline (µm)
      - Area (µm²)
+     - fF/µm²
      - wiring_fF
    * - cap_array_small
      - a, b, c
@@ -181,6 +229,7 @@ The top plates of a column are joined by one TopMetal1 strip. A's columns rise t
      - 306.4
      - 69.1 × 34.5
      - 2388
+     - 0.257
      - 87.6
    * - cap_array_medium
      - a, b, c
@@ -190,6 +239,7 @@ The top plates of a column are joined by one TopMetal1 strip. A's columns rise t
      - 1026.9
      - 94.3 × 52.7
      - 4969
+     - 0.413
      - 145.6
    * - cap_array_large
      - a, b, c
@@ -199,15 +249,46 @@ The top plates of a column are joined by one TopMetal1 strip. A's columns rise t
      - 2053.8
      - 94.3 × 77.0
      - 7261
+     - 0.566
      - 199.6
+   * - cap_array_strip_small
+     - a, b, c
+     - 5 × 5
+     - 8
+     - 2
+     - 306.4
+     - 64.0 × 29.5
+     - 1889
+     - 0.324
+     - 79.6
+   * - cap_array_strip_medium
+     - a, b, c
+     - 7.5 × 7.5
+     - 12
+     - 3
+     - 1026.9
+     - 84.2 × 42.6
+     - 3586
+     - 0.573
+     - 126.8
+   * - cap_array_strip_large
+     - a, b, c
+     - 7.5 × 7.5
+     - 24
+     - 6
+     - 2053.8
+     - 84.2 × 66.9
+     - 5632
+     - 0.729
+     - 179.1
 
-The capacitance is the kit's 1.5 fF/µm² over the MIM area and 0.04 fF/µm along its edge, as the schematic gives it at tt. Areas and wiring_fF are the figures of ``signoff run signoff/primitives.toml --only drc,lvs,pex -v``, in which all three sizes passed DRC and LVS. The large array holds 2.05 pF a side, above the 2 pF at which the filter's C6 and C7 start.
+The capacitance is the kit's 1.5 fF/µm² over the MIM area and 0.04 fF/µm along its edge, as the schematic gives it at tt. The density is both sides' capacitance over the outline. Areas and wiring_fF are the figures of ``signoff run signoff/primitives.toml`` (commit ab65e53), in which all six arrays passed DRC, LVS and extraction. The large array holds 2.05 pF a side, above the 2 pF at which the filter's C6 and C7 start. The strips take the large array from 0.566 to 0.729 fF/µm², and the small one, whose ring is a larger share of its outline, from 0.257 to 0.324 fF/µm².
 
 The record refuses a unit side below 2.40 µm. The kit's ``cmim`` PCell sizes its TopMetal1 plate by the Vmim columns that fit at a pitch of TV1_a plus 0.84 µm, a figure of the PCell's own, so a side below 2.40 µm gets one column and a plate 1.26 µm wide, which breaks TM1.a (1.64 µm). From 2.40 µm it gets two columns and 2.52 µm. ``records.top_metal_width`` follows the PCell from the kit's rule values, and ``test_cap_unit_top_metal_width_matches_the_kit_pcell`` draws the PCell in KLayout at 2.395, 2.40, 5.0 and 7.5 µm and compares its plate with that width within 1 nm. ``test_cap_array_limits`` refuses 2.395 µm and takes 2.40 µm. We built cap arrays of 2.40 µm units with 8 and 24 units a side by a scratch script and ran the kit's ``run_drc.py`` on them. They broke only the density rules (M1.j to M4.j, M5.k, TM2.c, AFil.g and GFil.g) that cap_array_small breaks in the same run, which signoff's drc passes.
 
 signoff's lvs drops each dummy, whose plates are both on c, as a shorted device, and compares the merged area of each side (675 µm² a side in the medium array). A dummy whose top plate floats, or which lies on a, fails it. We tried both on altered copies of the medium layout, with a scratch configuration that lists only that cell. The extracted netlists keep the dummies as shorted capacitors, which carry no current.
 
-From ``signoff extract signoff/primitives.toml cap_array_small cap_array_medium cap_array_large``, the wiring couples a and b alike, and the substrate node of the extraction is the untied one that signoff ties to ground.
+From ``signoff extract signoff/primitives.toml`` on the six arrays, the wiring couples a and b alike, and the substrate node of the extraction is the untied one that signoff ties to ground. The strip arrays' figures come from the same command on a scratch configuration that listed only them, with the layouts of this change.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +313,32 @@ From ``signoff extract signoff/primitives.toml cap_array_small cap_array_medium 
      - 29.8
      - 53.8
      - 73.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling in cap_array_strip (fF)
+     - small
+     - medium
+     - large
+   * - a to c, and b to c
+     - 22.9
+     - 34.8
+     - 47.1
+   * - a to substrate, and b to substrate
+     - 0.62
+     - 0.62
+     - 0.62
+   * - a to b
+     - 7.6
+     - 14.6
+     - 24.6
+   * - c to substrate
+     - 24.9
+     - 41.3
+     - 59.1
+
+With the strips the a to c coupling falls by 6% to 8%, and c to substrate by 16% to 23% with the smaller Metal5 plate. The a to b coupling stays within 0.1 fF.
 
 The ``caparray`` bench drives c at 1 MHz and holds both top plates at vdd/2, so each source carries its own side's current to c alone, and it prints (CA/CB − 1) × 100. The a to b coupling carries no current there.
 
@@ -278,6 +385,43 @@ The cap_match figure comes from ``signoff sim signoff/primitives.toml caparray -
 
 The pair bench also prints the pair's Gm with the degeneration resistor rppd_segment_medium between sa and sb and 2.5 µA in each tail half. It read 15.5 µS to 15.6 µS over the 30 schematic samples of ``signoff sim signoff/primitives.toml pair --schematic --samples 30``, with the twelve-stripe medium segment.
 
+Areas for the sizing search
+---------------------------
+
+The sizing search minimises the summed bounding-box area of every primitive instance in the filter. ``yanora.layout.area(record)`` gives that area for one primitive record, in µm², as the layout builder draws it. It draws the record in a KLayout run of its own (``yanora/layout/measure.py`` under ``klayout -zz``, with a temp folder of its own) and keeps the outline for the rest of the session under the record's class and every field but its name, so a record is drawn once a session for each set of fields. ``yanora.layout.area.outlines`` draws many records in one run, which takes about 4 s however many records it holds. A record that fails its own check or that the builder cannot draw fails with the record's name and the reason, and so does a missing KLayout, a crash, a time-out or an output line that does not parse.
+
+On the 30 cells of ``design/primitives.toml`` the function's areas equal the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` at commit ab65e53 to the last digit, and ``tests/test_layout_area.py`` holds one cell of each kind to them within 1%. ring_psub_medium is also held to a hand calculation from the ring's rules (21.320 × 13.320 µm).
+
+``python -m yanora.layout.area design/ota.toml`` prints each OTA cell's parts and their sum, and ``python -m yanora.layout.area design/bandpass.toml`` prints the filter's parts, with gm2 and gm3 each counting one ota_loop. ``--dummy unit`` or ``--dummy strip`` draws both capacitors with the other dummy ring. These are the sums at commit ab65e53.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (µm²)
+   * - ota_loop (pair, degeneration, tail, cascode, load)
+     - 1,422.2
+   * - ota_gain (the same and a sink)
+     - 2,533.3
+   * - ota_damping
+     - 2,528.6
+   * - ota_bias (reference, feed, replica, replica_tail, level, copy, diode)
+     - 1,525.1
+   * - the four OTA cells
+     - 8,009.2
+   * - the filter's OTAs (ota_loop twice)
+     - 9,431.4
+   * - C6 and C7, cap_array_strip, 16 units a side of 7.15 µm, 2.49 pF each
+     - 2 × 3,698.0 (75.0 × 49.3 µm, 0.673 fF/µm²)
+   * - C6 and C7, cap_array, the same units in a ring of dummy units
+     - 2 × 4,838.8 (82.6 × 58.6 µm, 0.515 fF/µm²)
+   * - the filter with strips
+     - 16,827.4
+   * - the filter with dummy units
+     - 19,109.0
+
+The objective has a blind spot in each direction. With C6 and C7 placed over the OTAs, as the layout conventions of the Yanora architecture allow, the sum still charges the search for the OTA area under the arrays, which the filter does not pay. Here the filter's OTAs take 9,431 µm² and its arrays 7,396 µm², so a floorplan with the arrays over the OTAs could take little more than the larger of the two, where the sum gives 16,827 µm². The search may then trade capacitor area against OTA area at a rate that the floorplan does not show. The sum also leaves out the wiring and the spaces between the parts, which the placed outline pays. For this reason the sizing search is to report the placed outline of its best trial beside the sum.
+
 Structure check
 ---------------
 
@@ -287,6 +431,7 @@ The structure check, ``python3 -m yanora.checks.structure GDS CELL``, judges the
 - A row is the islands of equal Activ bottom and top, side by side along x. Activ between two islands, such as a ring, ends the row. A row with any island that is no dummy is a matched row, and it must begin and end with a dummy (``end dummy missing``).
 - Two matched rows of one polarity belong to one common-centroid array when they overlap along x, share a gate net of their islands that are no dummies, and have no Activ between them. The next row above the array's top row and the next row below its bottom row must be rows of dummies that span that row from end to end (``dummy row missing``). The two rows of mirror_cascoded have their gates on iin and vcas, so they form no array.
 - A MIM unit is judged as an island whose top plate (MIM, through Vmim to TopMetal1) stands for its gates and whose bottom plate on Metal5 for its diffusions, so a dummy unit has both plates on one net. MIM units form rows and arrays of their own by the two rules above, with MIM in place of Activ between them, and they need no ring. A cap_array without a dummy row, or a matched row without its end dummy units, fails like a pair.
+- A dummy strip is a MIM shape like any other. A strip above or below an array is a row of one dummy, and it serves as the array's dummy row when it spans the array's row from end to end. A matched MIM row may also end on a strip beside it: the nearest MIM past that end, within the row's height, must be a dummy that spans the row's whole height. A strip array without its top strip, without an end strip, or with an end strip cut short of a row, fails, and a strip whose top plate is cut from c is no dummy.
 - Every NMOS island must lie in the hole of a closed loop of tie Activ under pSD and outside NWell, and every PMOS island in the hole of a closed loop of tie Activ clear of pSD inside the NWell of its gates (``guard ring missing``). Tie Activ is Activ that no GatPoly overlaps. We do not ask for nSD, as Magic ignores it. A slit of one grid step opens a loop.
 
 The check prints one line for each finding with the cell and the place in µm and exits with 1. A clean cell gives one summary line and exit 0, and so does a cell with no MOS and no MIM, whose line says that it holds neither. A missing, empty or unreadable file, a missing cell and a cell with no shapes exit with 2.
@@ -301,8 +446,8 @@ Every cell of ``make layouts`` passes when we run the check on its GDS (``tests/
      - Rows
      - Arrays
    * - mirror_simple
-     - 4 (2), 6 (2), 8 (2)
-     - 1
+     - 4 (2), 8 (4), 10 (4)
+     - 1, 2, 2
      - 0
    * - mirror_cascoded
      - 8 (4), 12 (4), 12 (4)
@@ -317,15 +462,19 @@ Every cell of ``make layouts`` passes when we run the check on its GDS (``tests/
      - 4
      - 1
    * - mirror_simple_pmos
-     - 4 (2), 6 (2), 5 (2)
-     - 1
+     - 6 (4), 8 (4), 9 (6)
+     - 2, 2, 3
      - 0
    * - cap_array (MIM units)
      - 40 (24), 50 (26), 80 (32)
      - 4, 5, 8
      - 1
+   * - cap_array_strip (MIM units and strips)
+     - 20 (4), 28 (4), 52 (4)
+     - 6, 7, 10
+     - 1
 
-The signoff faults ``guard_ring_deleted`` (the ring of pair_interdigitated taken out of the layout code) and ``dummy_row_deleted`` (both dummy rows of pair_common_centroid taken out) are both caught by this check in ``signoff run signoff/primitives.toml --only faults -v``.
+The signoff faults ``guard_ring_deleted`` (the ring of pair_interdigitated taken out of the layout code), ``dummy_row_deleted`` (both dummy rows of pair_common_centroid taken out) and ``dummy_strip_deleted`` (the strip above the matched rows of cap_array_strip taken out) are all caught by this check in ``signoff run signoff/primitives.toml`` (commit ab65e53).
 
 The check cannot see everything:
 
@@ -335,6 +484,7 @@ The check cannot see everything:
 - A gate in NWell counts as a PMOS whether or not pSD covers its island.
 - An array is found only through shared gate nets inside the cell. Rows whose gates are joined outside the cell form no array and need no dummy rows, and two stacked rows that share a gate net for another reason, such as a bias line, need dummy rows.
 - The next row above or below is the nearest row that overlaps along x, however far away it lies and whatever else lies between.
+- A dummy strip beside a row is judged by its place and its nets, not by its width or its distance from the row, so a strip too narrow or too far away to give the outer units their edge passes. The record and DRC hold the width and the space.
 - A ring is judged by its tie Activ and implant alone. Its contacts, Metal1 and net are left to the ring check and to LVS. A device whose Activ merges into the ring makes the ring no tie Activ, and the check reports the ring missing.
 
 Rule measurements
@@ -397,7 +547,7 @@ The kit deck judges LU.b otherwise. It grows the ties by 20 µm in forty steps o
      - 20.521, fail
      - clean
 
-From ``make check`` on the layouts of ``make layouts`` (27 cells, 324 figures), every primitive keeps its limits. No MOS primitive or resistor has a Metal1 line wider than 0.3 µm or a Metal2 to Metal5 line wider than 0.39 µm, and none uses TopMetal2. The Metal5 bottom plate of each cap_array is wider than 10 µm, but it is one plate with no other Metal5 within 6 µm, so its M5.e and M5.f figures read ``none`` too. The LU.b figures are these.
+From ``make check`` on the layouts of ``make layouts`` (30 cells, 360 figures), every primitive keeps its limits. No MOS primitive or resistor has a Metal1 line wider than 0.3 µm or a Metal2 to Metal5 line wider than 0.39 µm, and none uses TopMetal2. The Metal5 bottom plate of each cap_array is wider than 10 µm, but it is one plate with no other Metal5 within 6 µm, so its M5.e and M5.f figures read ``none`` too. The LU.b figures are these.
 
 .. list-table::
    :header-rows: 1
@@ -430,15 +580,15 @@ From ``make check`` on the layouts of ``make layouts`` (27 cells, 324 figures), 
      - 2.200
      - 17.800
    * - mirror_simple_large
-     - 3.200
-     - 16.800
+     - 5.200
+     - 14.800
    * - mirror_cascoded_small, medium, large
      - none
      - none
    * - mirror_simple_pmos_small, medium, large
      - none
      - none
-   * - cap_array_small, medium, large
+   * - cap_array_small, medium, large, and cap_array_strip
      - none
      - none
    * - ring_psub_small, medium, large
@@ -461,13 +611,16 @@ Known weaknesses
 - In the interdigitated pairs every track lies on one side of the row, so one side's tracks are always nearer the row or the ring. In the medium size the gate-to-drain couplings agree within 4%, but da to sa is 0.59 fF against 0.11 fF for db to sb. The common-centroid pairs have no such difference.
 - mirror_cascoded has no substrate tie of its own, so the n-well's capacitance to substrate goes to an untied node in its extraction. The block above must tie the substrate.
 - mirror_simple_pmos has no substrate tie of its own either, and its extraction leaves the same untied substrate node. The block above must tie the substrate.
-- The simple mirrors are one row each. The medium mirrors are about 10:1 and mirror_simple_large about 20:1, against the outline of about 3:1 that the layout conventions of the Yanora architecture ask for.
-- In both medium simple mirrors the iin and iout tracks run side by side along the whole row and couple by 13.5 fF, from the extracted netlists of the signoff run.
+- The medium simple mirrors sit at 3.00:1 and 2.98:1, at the edge of the 3:1 outline.
+- The OTA records keep four simple mirror parts of one island a side, which no fold brings within 3:1: the sinks of ota_gain and ota_damping (54.9 × 3.9 µm, 14:1) and the bias cell's diode (80.7 × 3.9 µm, 21:1). The bias cell's feed takes a row for each side, as mirror_simple_pmos_small does. These parts need other islands, which is the OTA layout's and the sizing search's choice.
+- One-finger dummies keep the devices' L. At the kit's least L they would save more (by our estimate, without a build, about 150 µm² in mirror_simple_pmos_large), but the outer fingers would then see another neighbour than the inner ones.
+- In every simple mirror the iin and iout tracks of each row run side by side along the whole row. In both medium mirrors they couple by 14.2 fF, against 13.5 fF in one row, from the extracted netlists of the signoff run at commit ab65e53.
 - The PMOS sizes follow from what we expect the bias cell to need. The cell is not designed yet, and the sizes may change with it.
 - Magic gives the tie ring's diffusion area to one dummy finger in the extracted netlists. That dummy has every terminal on the rail, so it changes nothing.
 - The LU.b measurement leaves out the kit deck's 1 nm strip at the edge of DigiSub. The wide-line spaces are searched only out to ten times their limit, so a farther space reads ``none``, and the place given with each figure is one of its worst spots, not all of them.
 - The kit's mismatch library gives each cap_cmim instance its own Gaussian area factor, with a sigma of 1% over the square root of its area in µm², and nothing that depends on place. The cap_match sigma therefore follows the MIM area of each side (√2 × 1% / √675 = 0.054% for the medium array) and is the same for any arrangement. It shows nothing of what the common centroid buys against gradients.
 - In cap_array the TopMetal1 strips of unlike neighbouring columns, and each bus where it passes the ends of the other side's columns, couple a to b by 7.7, 14.7 and 24.6 fF in the small, medium and large arrays. Where A and B are C7 and C6, this couples vo to vm. We have not drawn a TopMetal1 shield on c between unlike columns. It would take about 3.3 µm more in each of the five column spaces that need one.
-- The dummy ring is made of full units, so the dummies take 24 of the 40 units of the small array, 26 of 50 in the medium and 32 of 80 in the large. The MIM of A and B covers 17%, 27% and 37% of the outlines.
+- In cap_array the dummy ring is made of full units, so the dummies take 24 of the 40 units of the small array, 26 of 50 in the medium and 32 of 80 in the large. The MIM of A and B covers 17%, 27% and 37% of the outlines, and 21%, 38% and 48% in cap_array_strip. The buses still lie between the matched rows and the strips above and below, so those strips sit about 5 µm from the outer units, as the dummy rows of units do.
+- The kit's mismatch model cannot tell a strip from a dummy unit, so no bench shows what either ring buys. The choice rests on the edge that the outer units see, which both rings give.
 - cap_array has no substrate tie, and the c plate's capacitance to substrate (53.8 fF in the medium array) goes to the untied node of its extraction. The block above must tie the substrate.
 - The unit side is held only against TM1.a. The record's other limits are the kit's device limits, and we ran DRC on the three sizes in ``design/primitives.toml`` and on the two scratch arrays of 2.40 µm units, not on the sides between.
