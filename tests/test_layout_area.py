@@ -83,6 +83,15 @@ def test_ring_outline_by_hand(measured):
 
 
 # CACHE
+# The filter's 7.15 um units have a TopMetal1 plate inside their MIM, so the buses of the ring of dummy units sit nearer
+# the units than those beside a strip's overhanging plate. The unit ring keeps the outline that the cap_array builder of
+# commit de65866, from before the strips, drew for the same record in a scratch KLayout run.
+def test_filter_capacitor_outlines(measured):
+    unit, strip = (area.outline(dataclasses.replace(records.load_bandpass().c6, dummy=dummy)) for dummy in ("unit", "strip"))
+    assert unit == pytest.approx((82.63, 56.86), abs=1e-6)
+    assert strip == pytest.approx((75.01, 49.30), abs=1e-6)
+
+
 def test_equal_records_draw_once(measured):
     import yanora.layout
 

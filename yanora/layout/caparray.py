@@ -18,9 +18,11 @@ def cap_array(layout, record):
 
 
 class Spacing:
-    """The spaces of one array, from the TopMetal1 plate that the cmim PCell draws over a unit at the origin."""
+    """The spaces of one array, from the TopMetal1 plate that the cmim PCell draws over a unit at the origin. A bus keeps
+    TM1.b from the plates of the units and, where given, from the plates of strips that overhang their MIM by
+    strip_overhang."""
 
-    def __init__(self, record, strip_overhang=0.0):
+    def __init__(self, record, strip_overhang=None):
         side = record.unit
         self.params = {"w": f"{side:g}u", "l": f"{side:g}u"}
         self.plate = plate = drawn_plate(record.device, self.params)
@@ -28,7 +30,8 @@ class Spacing:
         self.overhang = overhang
         self.column_pitch = draw.snap_up(side + max(kit.rule("Mim_b"), kit.rule("TM1_b") + 2 * overhang, kit.rule("Mim_e") + overhang))
         self.row_pitch = draw.snap_up(side + kit.rule("Mim_b"))
-        self.gap = draw.snap_up(max(kit.rule("TM1_b") + max(overhang, strip_overhang), kit.rule("Mim_e")))    # MIM to a bus
+        beside = overhang if strip_overhang is None else max(overhang, strip_overhang)
+        self.gap = draw.snap_up(max(kit.rule("TM1_b") + beside, kit.rule("Mim_e")))    # MIM to a bus
         self.bus = kit.rule("TM1_a")
 
         # The TopVia1 of c keep 1.17 um from every MIM, the MIM contact to TopVia1 space of Magic's rules
