@@ -60,7 +60,7 @@ Records
 
 - gm2 and gm3 are two instances of ota_loop, gm4 is ota_gain and gm5 is ota_damping, whose tail is sized below gm4's by the loading (design note "OTA cells").
 - C6 and C7 are cap_array_strip records of their own, each with both sides of its array on one node and a ring of dummy strips around its units. One array with A on vo and B on vm would couple vo to vm through its A-to-B capacitance (7.7 fF to 24.6 fF in the primitives' extractions). A coupling Cc feeds vm back to vo in phase with vo and acts as a negative conductance of about Cc·ω0, so Q rises by about Cc·Q/C7, 9.5% for 24.6 fF. Two arrays have no such path, and their unit counts can be cut apart.
-- Each array holds 16 units a side of 7.15 µm (32 units, 2.490 pF at the kit's 1.5 fF/µm² and 0.04 fF/µm of edge). A quarter cut of C6 leaves 12 units a side, a valid record, which the c6_quarter_cut fault uses. C6 and C7 take the same unit, so that their ratio does not move with the unit's edge. The dummy strips take each array from 4,839 µm² with a ring of dummy units to 3,698 µm² (``python -m yanora.layout.area design/bandpass.toml`` with ``--dummy unit`` and ``--dummy strip``, commit ab65e53), and the schematic does not change, as LVS drops the dummies of either ring.
+- Each array holds 16 units a side of 7.15 µm (32 units, 2.490 pF at the kit's 1.5 fF/µm² and 0.04 fF/µm of edge). A quarter cut of C6 leaves 12 units a side, a valid record, which the c6_quarter_cut fault uses. C6 and C7 take the same unit, so that their ratio does not move with the unit's edge. The dummy strips take each array from 4,698 µm² with a ring of dummy units to 3,698 µm² (``python -m yanora.layout.area design/bandpass.toml`` with ``--dummy unit`` and ``--dummy strip``, commit 8ef2b59), and the schematic does not change, as LVS drops the dummies of either ring.
 - The 0.1 pF nominal OUT load is counted in C7, so C7/C6 is 1.040 and Q sits 2% above the value for equal capacitors.
 
 f0 centring

@@ -392,7 +392,7 @@ The sizing search minimises the summed bounding-box area of every primitive inst
 
 On the 30 cells of ``design/primitives.toml`` the function's areas equal the ``area_um2`` figures of ``signoff run signoff/primitives.toml`` at commit ab65e53 to the last digit, and ``tests/test_layout_area.py`` holds one cell of each kind to them within 1%. ring_psub_medium is also held to a hand calculation from the ring's rules (21.320 × 13.320 µm).
 
-``python -m yanora.layout.area design/ota.toml`` prints each OTA cell's parts and their sum, and ``python -m yanora.layout.area design/bandpass.toml`` prints the filter's parts, with gm2 and gm3 each counting one ota_loop. ``--dummy unit`` or ``--dummy strip`` draws both capacitors with the other dummy ring. These are the sums at commit ab65e53.
+``python -m yanora.layout.area design/ota.toml`` prints each OTA cell's parts and their sum, and ``python -m yanora.layout.area design/bandpass.toml`` prints the filter's parts, with gm2 and gm3 each counting one ota_loop. ``--dummy unit`` or ``--dummy strip`` draws both capacitors with the other dummy ring. These are the sums at commit 8ef2b59.
 
 .. list-table::
    :header-rows: 1
@@ -414,11 +414,11 @@ On the 30 cells of ``design/primitives.toml`` the function's areas equal the ``a
    * - C6 and C7, cap_array_strip, 16 units a side of 7.15 µm, 2.49 pF each
      - 2 × 3,698.0 (75.0 × 49.3 µm, 0.673 fF/µm²)
    * - C6 and C7, cap_array, the same units in a ring of dummy units
-     - 2 × 4,838.8 (82.6 × 58.6 µm, 0.515 fF/µm²)
+     - 2 × 4,698.3 (82.6 × 56.9 µm, 0.530 fF/µm²)
    * - the filter with strips
      - 16,827.4
    * - the filter with dummy units
-     - 19,109.0
+     - 18,828.1
 
 The objective has a blind spot in each direction. With C6 and C7 placed over the OTAs, as the layout conventions of the Yanora architecture allow, the sum still charges the search for the OTA area under the arrays, which the filter does not pay. Here the filter's OTAs take 9,431 µm² and its arrays 7,396 µm², so a floorplan with the arrays over the OTAs could take little more than the larger of the two, where the sum gives 16,827 µm². The search may then trade capacitor area against OTA area at a rate that the floorplan does not show. The sum also leaves out the wiring and the spaces between the parts, which the placed outline pays. For this reason the sizing search is to report the placed outline of its best trial beside the sum.
 
