@@ -47,3 +47,30 @@ def generated_cases(tmp_path_factory, script):
     done = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return lambda name: folder / f"{name}.gds"
+
+
+def copy_with(source, target, change):
+    """A flat copy of a built cell, changed by change(layout, cell)."""
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(str(source))
+    cell = layout.top_cell()
+    cell.flatten(True)
+    change(layout, cell)
+    layout.write(str(target))
+    return target
+
+
+def cut(name, region):
+    """A change that removes the region from a layer."""
+    import klayout.db as kdb
+
+    from yanora import kit
+
+    def change(layout, cell):
+        index = layout.find_layer(*kit.layer(name))
+        shapes = kdb.Region(cell.shapes(index)) - region
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(shapes)
+    return change

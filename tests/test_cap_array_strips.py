@@ -3,7 +3,8 @@ import dataclasses
 import klayout.db as kdb
 import pytest
 
-from yanora import kit, records
+from conftest import copy_with, cut
+from yanora import records
 from yanora.checks import structure
 from yanora.layout import caparray
 
@@ -20,16 +21,7 @@ def strips(path):
 
 
 def cut_mim(source, target, box):
-    layout = kdb.Layout()
-    layout.read(str(source))
-    cell = layout.top_cell()
-    cell.flatten(True)
-    index = layout.find_layer(*kit.layer("MIM"))
-    shapes = kdb.Region(cell.shapes(index)) - kdb.Region(box)
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(shapes)
-    layout.write(str(target))
-    return target
+    return copy_with(source, target, cut("MIM", kdb.Region(box)))
 
 
 # A row that loses the strip at one end finds the next MIM on that side no dummy, or nothing at all.
@@ -59,16 +51,8 @@ def test_end_strip_short_of_a_row_fails_that_row(built, tmp_path, end):
 # end dummy and the strip, a matched row of one, has none at either end.
 def test_strip_with_a_floating_top_plate_is_no_dummy(built, tmp_path):
     found, (_, _, left, _) = strips(built[NAME])
-    layout = kdb.Layout()
-    layout.read(str(built[NAME]))
-    cell = layout.top_cell()
-    cell.flatten(True)
-    index = layout.find_layer(*kit.layer("TopVia1"))
-    kept = kdb.Region(cell.shapes(index)) - kdb.Region(kdb.Box(left.box.left - 5000, left.box.bottom, left.box.left, left.box.top))
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(kept)
-    layout.write(str(tmp_path / "floating.gds"))
-    lines = structure.inspect(tmp_path / "floating.gds", NAME).findings
+    ties = kdb.Region(kdb.Box(left.box.left - 5000, left.box.bottom, left.box.left, left.box.top))
+    lines = structure.inspect(copy_with(built[NAME], tmp_path / "floating.gds", cut("TopVia1", ties)), NAME).findings
     matched = [row for row in found.rows if row.matched]
     ends = [line.split(" of the row")[0] for line in lines]
     assert sorted(ends) == sorted(["end dummy missing at the left end"] * (len(matched) + 1) + ["end dummy missing at the right end"])

@@ -1,7 +1,8 @@
 import klayout.db as kdb
 import pytest
 
-from yanora import kit, netlist, records
+from conftest import copy_with, cut
+from yanora import netlist, records
 from yanora.checks import structure
 
 GOOD = {"polarity": "n", "w": 2.0, "l": 4.0, "fingers": 2, "islands": 2, "ratio": 1}
@@ -131,17 +132,6 @@ def test_folded_rows_without_a_rung_form_an_array(built, tmp_path):
     assert len(rows) == 2
     gap = kdb.Box(rows[0].box.left, rows[0].box.top + 1, rows[0].box.right, rows[1].box.bottom - 1)
 
-    layout = kdb.Layout()
-    layout.read(str(built[name]))
-    cell = layout.top_cell()
-    cell.flatten(True)
-    index = layout.find_layer(*kit.layer("Activ"))
-    activ = kdb.Region(cell.shapes(index)) - kdb.Region(gap)
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(activ)
-    path = tmp_path / "no_rung.gds"
-    layout.write(str(path))
-
-    found = structure.inspect(path, name)
+    found = structure.inspect(copy_with(built[name], tmp_path / "no_rung.gds", cut("Activ", kdb.Region(gap))), name)
     assert len(found.arrays) == 1
     assert sorted(line.split(" the ")[0] for line in found.findings) == ["dummy row missing above", "dummy row missing below"]

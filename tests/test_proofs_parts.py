@@ -139,3 +139,14 @@ def test_steps_between_the_two_folds_are_left_out():
     assert not any("gains differ" in failure for failure in verdict["failures"])
     assert any("rising fold" in failure for failure in verdict["failures"])
     assert verdict["compared"] == 5 + 6
+
+
+# A role study without the case's corner fails with its file named.
+def test_role_figures_without_the_corner_fail():
+    cache = {proofs.ROLES: {("tt", 1.0): object()}}
+    with pytest.raises(ProofError, match=r"has no rows for fast 1x"):
+        proofs.frequency_shift([{"corner": "fast", "bias": "nominal", "ibias_ratio": "1", "out_mvrms": "100"}],
+                               "describing", None, None, cache)
+    with pytest.raises(ProofError, match=r"has no rows for slow 1x"):
+        proofs.role_table(cache, "q10", "slow", 1.0, "case")
+    assert proofs.role_table(cache, "q10", "tt", 1.0, "case")[1] == 1.0

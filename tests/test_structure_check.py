@@ -4,7 +4,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, generated_cases
+from conftest import ROOT, copy_with, cut, generated_cases
 from yanora import kit, records
 from yanora.checks import structure
 
@@ -19,27 +19,6 @@ def cases(tmp_path_factory):
 
 def findings(path, name):
     return structure.inspect(path, name).findings
-
-
-def copy_with(source, target, change):
-    """A flat copy of a built cell, changed by change(layout, cell)."""
-    layout = kdb.Layout()
-    layout.read(str(source))
-    cell = layout.top_cell()
-    cell.flatten(True)
-    change(layout, cell)
-    layout.write(str(target))
-    return target
-
-
-def cut(name, region):
-    """A change that removes the region from a layer."""
-    def change(layout, cell):
-        index = layout.find_layer(*kit.layer(name))
-        shapes = kdb.Region(cell.shapes(index)) - region
-        cell.shapes(index).clear()
-        cell.shapes(index).insert(shapes)
-    return change
 
 
 # BUILT PRIMITIVES

@@ -252,6 +252,15 @@ def copy_tables(cache, name, where):
     return path, cache[path]
 
 
+def role_table(cache, name, corner, ratio, where):
+    """The role figures of a case at its corner and the tabled bias nearest its own; returns them and that bias."""
+    path, tables = copy_tables(cache, name, where)
+    near = tabled(ratio, {key[1] for key in tables}, where)
+    if (corner, near) not in tables:
+        raise ProofError(f"{path}: has no rows for {corner} {near:g}x")
+    return tables[corner, near], near
+
+
 def hysteresis(rows, form, curves, capacitors, cache=None):
     """The model's stepped amplitude sweep beside one transistor-level case of the hysteresis study.
 
@@ -262,11 +271,8 @@ def hysteresis(rows, form, curves, capacitors, cache=None):
     name, corner, ratio = first["case"], first["corner"], float(first["ibias_ratio"])
     where = f"hysteresis {name} {corner} {ratio:g}x"
     inputs, tl_up, tl_down = branches(rows, "gain_db", where)
-    path, tables = copy_tables(cache, name, where)
-    near = tabled(ratio, {key[1] for key in tables}, where)
-    if (corner, near) not in tables:
-        raise ProofError(f"{path}: has no rows for {corner} {near:g}x")
-    values, found = small_signal(tables[corner, near], where, capacitors(corner))
+    table, near = role_table(cache, name, corner, ratio, where)
+    values, found = small_signal(table, where, capacitors(corner))
     omega = DETUNING * found.omega_peak
     steps = [(omega, vi) for vi in numpy.concatenate([inputs, inputs[::-1]])]
     gains, result = model_sweep(values, steps, role_curves(curves, corner, near, where), form)
@@ -347,9 +353,8 @@ def frequency_shift(rows, form, curves, capacitors, cache=None):
     first = rows[0]
     corner, bias, ratio, out_mvrms = first["corner"], first["bias"], float(first["ibias_ratio"]), float(first["out_mvrms"])
     where = f"large signal {corner} {bias} {ratio:g}x {out_mvrms:g} mVrms"
-    path, tables = copy_tables(cache, "q10", where)
-    near = tabled(ratio, {key[1] for key in tables}, where)
-    values, found = small_signal(tables[corner, near], where, capacitors(corner))
+    table, near = role_table(cache, "q10", corner, ratio, where)
+    values, found = small_signal(table, where, capacitors(corner))
     up = sorted((row for row in rows if row["direction"] == "up"), key=lambda row: int(float(row["step"])))
     ratios = numpy.array([float(row["ratio"]) for row in up])
     vi = math.sqrt(2) * 1e-3 * out_mvrms / found.gain

@@ -60,13 +60,18 @@ def ibias_lines(ratio):
 
 def run_log(deck, parent, lines=(), cells=()):
     """Run deck with yanora.sim in a new folder under parent; returns the text of its log."""
+    return run_log_path(deck, parent, lines, cells).read_text()
+
+
+def run_log_path(deck, parent, lines=(), cells=(), prefix=None):
+    """Run deck with yanora.sim in a new folder under parent, named from prefix or the deck; returns its log's path."""
     Path(parent).mkdir(parents=True, exist_ok=True)
-    own = Path(tempfile.mkdtemp(prefix=f"{Path(deck).stem}-", dir=parent))
+    own = Path(tempfile.mkdtemp(prefix=f"{prefix or Path(deck).stem}-", dir=parent))
     run(deck, [], own, lines, cells)
     logs = list(own.glob("*/run.log"))
     if len(logs) != 1:
         raise StudyError(f"{own} holds {len(logs)} run logs, not one")
-    return logs[0].read_text()
+    return logs[0]
 
 
 def describe(point):

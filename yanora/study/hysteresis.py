@@ -7,10 +7,10 @@ import time
 from pathlib import Path
 
 from .. import kit, records
-from ..sim import SimError, finite, parse, run
+from ..sim import SimError, finite, parse
 from . import q30
 from .common import CELLS, CORNER_NAMES, DATA, STUDY_BENCHES, StudyError, arguments, corners, ibias_lines, number, \
-    pool, write_csv
+    pool, run_log_path, write_csv
 from .ota_thd import FourierError, fourier
 
 MODULE = "yanora.study.hysteresis"
@@ -266,13 +266,9 @@ def measure(points, lines_by_corner, jobs, parent, cells, grids=GRIDS, most=MOST
                    f"set hysteresis_most = {most}",
                    f"set hysteresis_settle = {settle:g}",
                    ".endc"]
-        Path(parent).mkdir(parents=True, exist_ok=True)
-        own = Path(tempfile.mkdtemp(prefix=f"{case}_{corner}_{ratio:g}x-", dir=parent))
-        run(deck, [], own, lines_by_corner[corner] + ibias_lines(ratio) + control, cells[case])
-        logs = list(own.glob("*/run.log"))
-        if len(logs) != 1:
-            raise StudyError(f"{own} holds {len(logs)} run logs, not one")
-        return rows_of_log(logs[0].read_text(), point, grids[point], logs[0], most, settle)
+        log = run_log_path(deck, parent, lines_by_corner[corner] + ibias_lines(ratio) + control, cells[case],
+                           prefix=f"{case}_{corner}_{ratio:g}x")
+        return rows_of_log(log.read_text(), point, grids[point], log, most, settle)
 
     results = pool(work, points, jobs)
     return [row for point in points for row in results[point]]

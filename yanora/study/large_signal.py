@@ -3,12 +3,12 @@ import re
 import sys
 import tempfile
 import time
-from pathlib import Path
 
 from .. import kit, records
 from ..model.curves import read_table
-from ..sim import SimError, finite, parse, run
-from .common import CELLS, DATA, STUDY_BENCHES, StudyError, arguments, corners, ibias_lines, number, pool, write_csv
+from ..sim import SimError, finite, parse
+from .common import CELLS, DATA, STUDY_BENCHES, StudyError, arguments, corners, ibias_lines, number, pool, run_log_path, \
+    write_csv
 from .ota_thd import FourierError, fourier
 
 MODULE = "yanora.study.large_signal"
@@ -225,13 +225,8 @@ def measure(points, lines_by_corner, jobs, parent, cells=None, deck=DECK):
         corner, bias, out_mvrms = point
         lines = lines_by_corner[corner] + ibias_lines(1) + [f".param out_mvrms={out_mvrms:g}",
                                                             f".param trim={BIASES.index(bias)}"]
-        Path(parent).mkdir(parents=True, exist_ok=True)
-        own = Path(tempfile.mkdtemp(prefix=f"{corner}-{bias}-{out_mvrms:g}-", dir=parent))
-        run(deck, [], own, lines, cells)
-        logs = list(own.glob("*/run.log"))
-        if len(logs) != 1:
-            raise LargeSignalError(f"{own} holds {len(logs)} run logs, not one")
-        return rows_of_log(logs[0].read_text(), corner, bias, out_mvrms, source=str(logs[0]))
+        log = run_log_path(deck, parent, lines, cells, prefix=f"{corner}-{bias}-{out_mvrms:g}")
+        return rows_of_log(log.read_text(), corner, bias, out_mvrms, source=str(log))
 
     results = pool(work, points, jobs)
     return [row for point in points for row in results[point]]
