@@ -66,7 +66,7 @@ Records
 f0 centring
 ~~~~~~~~~~~
 
-The untrimmed f0 reads 0.8358 MHz at slow, 0.9924 MHz at tt and 1.1879 MHz at fast, a spread of 1.421 end to end against the 1.5 that the f0 row allows. The tt f0 that centres this spread in the row is 0.9759 MHz. The schematic sits 1.7% above it, so that the wiring that extraction adds to vo and vm (about 40 fF a node for each 1%) brings it back towards the centre. The primitives' extractions show 50 fF from each plate of cap_array_large to its bottom plate and 15 fF to 78 fF of wiring in a mirror or pair, so 1.7% is an estimate only. The layout step measures the extracted f0 and moves the unit size where it must (7.15 µm to 7.05 µm raises f0 by 2.8%).
+With the nominal 0.1 pF on OUT the untrimmed f0 reads 0.8358 MHz at slow, 0.9924 MHz at tt and 1.1879 MHz at fast, a spread of 1.421 end to end against the 1.5 that the f0 row allows. The tt f0 that centres this spread in the row is 0.9759 MHz. The schematic sits 1.7% above it, so that the wiring that extraction adds to vo and vm (about 40 fF a node for each 1%) brings it back towards the centre. The primitives' extractions show 50 fF from each plate of cap_array_large to its bottom plate and 15 fF to 78 fF of wiring in a mirror or pair, so 1.7% is an estimate only. The layout step measures the extracted f0 and moves the unit size where it must (7.15 µm to 7.05 µm raises f0 by 2.8%).
 
 Ports
 -----
@@ -94,7 +94,7 @@ Ports
    * - IBIAS
      - input
      - 1.5 µA into the pin
-     - Flows into an NMOS diode. Tuned from 0.25 to 4 times nominal. The benches feed it from an ideal current source hung from VDD, so the supply rows count it.
+     - Flows into an NMOS diode. Tuned from 0.25 to 4 times nominal. The ratio that gives 1.0 MHz moves with temperature and supply as well as process, so IBIAS must be trimmed at, or track, the operating conditions. The benches feed it from an ideal current source hung from VDD, so the supply rows count it.
    * - VDD
      - supply
      - 3.3 V
@@ -107,7 +107,7 @@ Ports
 OUT load
 ~~~~~~~~
 
-f0 is held at the nominal 0.1 pF. The load does not follow the cmim corner, and holding f0 at 0 pF and 0.2 pF at every corner would pair fast with no load and slow with 0.2 pF, which leaves about ±0.2% for the centring. The untrimmed f0 at the ends of the load range is printed by the stretch row f0_load, and the trim is held there by the project row tuning_load.
+The f0 row fails at fast with no OUT load (1.2140 MHz) and holds at 0.1 pF and 0.2 pF. The load does not follow the cmim corner, so the row at both ends of the load range pairs fast with no load and slow with 0.2 pF, which leaves about ±0.2% for the centring. The ac bench runs at the nominal 0.1 pF only, the stretch row f0_load prints the untrimmed f0 at the ends of the load range with no limit, and the project row tuning_load holds the trim there.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ The study deck ``benches/study/vcm_return.sp`` returns C6 and C7 to VCM instead.
 Rows
 ----
 
-Each row is the worst of its schematic figure over the corners and samples that it runs at. The margin is to the nearer limit of the specification, or of the project row.
+Each row is the worst of its schematic figure over the corners and samples that it runs at. The f0 row is also taken over the OUT load range of the port table, from the stretch row f0_load. The margin is to the nearer limit of the specification, or of the project row.
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +194,9 @@ Each row is the worst of its schematic figure over the corners and samples that 
      - Margin
    * - f0
      - 0.8 MHz to 1.2 MHz
-     - 1.1879 MHz
-     - fast
-     - 1.0% (4.5% at slow)
+     - **1.2140 MHz**
+     - fast, 0 pF on OUT
+     - **missed**, 1.2% over
    * - f0_mc
      - 0.8 MHz to 1.2 MHz, 30 samples
      - 0.9641 MHz
@@ -252,6 +252,11 @@ Each row is the worst of its schematic figure over the corners and samples that 
      - 0.476%
      - tt sample 5
      - 0.52 points
+   * - thd_mc_fast
+     - at most 1%, 20 samples at fast
+     - **1.501%**
+     - fast sample 7, trimmed to 0.42×
+     - **missed**, 6 of 20 samples over 1%
    * - supply
      - at most 200 µA at 3.3 V
      - 30.7 µA
@@ -277,15 +282,10 @@ Each row is the worst of its schematic figure over the corners and samples that 
      - 0 Hz
      - every sample
      - 1 kHz
-   * - thd_mc_fast (project)
-     - at most 1%, 20 samples at fast
-     - **1.501%**
-     - fast sample 7, trimmed to 0.42×
-     - **missed**, 6 of 20 samples over 1%
 
 The stretch rows print f0_sigma at 1.53% (60 samples at tt, against 1%), the integrated output noise from 0.5 MHz to 2 MHz at 506 µV to 539 µV (tt 527 µV), and the trim ratio (2.28× at slow, 1.03× at tt, 0.50× at fast). The area row waits for the layout.
 
-The project's rows are stretch rows with a goal on each schematic figure, because a row without a layout fails and the locked pending list holds no row for them. The goals gate CI now. thd_mc_fast misses and has no goal, because a failing goal could not be listed as pending. Its miss is named in the pending list under bandpass:spec:thd_mc.
+The project's rows are stretch rows with a goal on each schematic figure, because a row without a layout fails and the locked pending list holds no row for them. The goals gate CI now. The misses of the locked rows f0 and thd_mc_fast stand in the pending list under their own rows.
 
 THD at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~

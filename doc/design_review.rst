@@ -74,12 +74,12 @@ The second review worked its cases from the plan alone. The filter is not built 
      - The ``thd`` bench runs only at nominal bias. At the fast corner on its budget, trimming to 1.0 MHz takes IBIAS down to about 0.61 of nominal while the input stays at 141 mV peak, so the third-order error rises 2.2 to 2.8 times. A filter that reads 0.5% at nominal bias reads 1.1% to 1.4% at 1 MHz and still passes every row.
      - medium
      - The ``thd`` bench will measure at nominal bias and at the bias that gives 1.0 MHz, and print the larger as thd_pct. The sizing search will hold both.
-     - On the OTA cells, the rows hd3_loop, hd3_gain and hd3_damping hold HD3 at 141 mV peak at 0.5× and 1× IBIAS at every corner, and theta_loop_fast holds the excess phase at the fast corner from 0.5× to 1×. On the filter schematic, the ``thd`` bench prints as thd_pct the larger of the THD at nominal bias and at the bias that gives 1.0 MHz, and the rows thd, thd_mc and the project's thd_mc_fast read it (``signoff/bandpass.toml``). Pending row yanora:sizing:optuna carries the rule into the search.
+     - On the OTA cells, the rows hd3_loop, hd3_gain and hd3_damping hold HD3 at 141 mV peak at 0.5× and 1× IBIAS at every corner, and theta_loop_fast holds the excess phase at the fast corner from 0.5× to 1×. On the filter schematic, the ``thd`` bench prints as thd_pct the larger of the THD at nominal bias and at the bias that gives 1.0 MHz, and the rows thd, thd_mc and thd_mc_fast read it (``signoff/bandpass.toml``). Pending row yanora:sizing:optuna carries the rule into the search.
    * - S2
      - OUT is the resonator node, so any load capacitance adds to C7. A 0.5 pF load lowers f0 by 1/√1.25 and raises Q by 1.118, which puts the slow corner at 0.73 MHz, beyond the 2.5 times trim range, and Q at 11.5.
      - medium
      - The filter will state an OUT load capacitance range in its port table and datasheet, every filter bench will carry the nominal load, the sizing search will count it in C7, and both ends of the range will be run.
-     - Every filter bench carries ``.param cload=0.1p`` on OUT, and the filter record counts it in C7. The f0 row is held at 0.1 pF (see W1). The project row tuning_load holds the trim at 0 pF and 0.2 pF, and f0_load prints the untrimmed f0 there. The port table of the design note "Bandpass filter" states the range.
+     - Every filter bench carries ``.param cload=0.1p`` on OUT, and the filter record counts it in C7. The ac bench holds the f0 row at 0.1 pF, and the row fails at fast with no OUT load (see W1). The project row tuning_load holds the trim at 0 pF and 0.2 pF, and f0_load prints the untrimmed f0 there. The port table of the design note "Bandpass filter" states the range.
    * - S3
      - Every OTA is referred to VCM while C6 and C7 return to VSS. With ripple v on VCM and IN, the node equations at f0 (C6 = C7, gm2 = gm3 = ω0·C, gm5 = gm3/10) give vo = (11 − 10j)·v, about 15 times. A high-value divider on VCM therefore lets a few millivolts of supply ripple reach OUT at tens of millivolts.
      - medium
@@ -170,7 +170,7 @@ The fifth review wired the landed OTA cells as the plan's filter. Its cases are 
      - The describing form of the model, fed by the fundamental column of the OTA THD study, with a hand check on a cubic B-source. In the frequency-shift proof the describing form meets the transistor level within its tolerance on 11 of 12 comparisons (tt 1×, 100 mVrms −0.75% against −0.83% and −0.94%), while the reference form predicts a sixth of the shift (−0.13%) and misses 11 of 12, which stay in ``tests/test_proofs.py`` as listed misses.
    * - V3
      - With the cmim corners the untrimmed f0 spans 1.43 end to end, so a tt f0 of 1.0 MHz fails at fast.
-     - The f0 row at three corners on the schematic: 0.8358 MHz to 1.1879 MHz, with the tt f0 of 0.9924 MHz 1.7% above the centre of 0.9759 MHz for the wiring that extraction adds. The c6_quarter_cut fault fails it at fast.
+     - The f0 row at three corners on the schematic with the nominal 0.1 pF on OUT: 0.8358 MHz to 1.1879 MHz, with the tt f0 of 0.9924 MHz 1.7% above the centre of 0.9759 MHz for the wiring that extraction adds. The c6_quarter_cut fault fails it at fast.
    * - V4
      - THD binds at the fast corner's trimmed bias.
      - The thd row, whose figure is the larger of nominal and trimmed bias: 0.749% at fast and 0.50× IBIAS. The large-signal study puts the peak at 100 mVrms 3.2% below f0 there, with 0.90% of THD at the peak against 0.65% at f0 (design note "Proofs of the model").
@@ -179,13 +179,13 @@ The fifth review wired the landed OTA cells as the plan's filter. Its cases are 
      - The ``thd`` bench starts from ``.ic`` at the linear steady state and settles 20 periods at a step of at most 1/(100·f0). ``tests/test_bandpass_thd.py`` holds it against ``benches/study/thd_long.sp``, 60 periods from rest at 1/(200·f0), within 2% at tt (−0.48%) and at the fast trimmed bias (+0.32%).
    * - W1
      - The f0 row at 0 pF and 0.2 pF of OUT load leaves ±0.2% for the centring.
-     - The f0 row is held at 0.1 pF. The project row tuning_load holds the trim at 0 pF and 0.2 pF (0.99976 MHz to 1.00031 MHz), and the stretch row f0_load prints the untrimmed f0 there (0.8214 MHz to 1.2140 MHz).
+     - The ac bench holds the f0 row at 0.1 pF. The stretch row f0_load prints the untrimmed f0 at 0 pF and 0.2 pF (0.8214 MHz to 1.2140 MHz), and the schematic fails the f0 row at fast with no OUT load (pending bandpass:spec:f0). The project row tuning_load holds the trim at 0 pF and 0.2 pF (0.99976 MHz to 1.00031 MHz).
    * - W2
      - At nominal bias a reversed or doubled θp moves Q by under 5%, so the τQ proof passes either.
      - The τQ proof on the Q = 30 copy at 0.5× IBIAS (θp 0.27° at tt at its f0, τQ 1.17), where the predicted Q is within 0.3% of the fit at three corners and a reversed or doubled θp moves it by −25% and +20%. ``tests/test_proofs.py`` holds both the proof and that the reversed and doubled values fall outside 5%.
    * - W3
      - The loop OTA's offset adds second harmonic at the fast trimmed bias, and thd_mc draws mismatch only at tt.
-     - The project row thd_mc_fast, 20 samples at the fast corner. It misses on the schematic: 6 of 20 samples read over 1%, worst 1.50%, because samples whose f0 sits high trim deeper. It is listed under bandpass:spec:thd_mc in the pending list, with the lever that the sizing search must take.
+     - The locked row thd_mc_fast, 20 samples at the fast corner. It misses on the schematic: 6 of 20 samples read over 1%, worst 1.50%, because samples whose f0 sits high trim deeper. It stands in the pending list as bandpass:spec:thd_mc_fast, with the lever that the sizing search must take.
    * - W4
      - Near a fold the envelope slows without bound, so a fixed settling count places the transistor-level jump wrongly, and steps between the two folds read far apart.
      - The hysteresis study settles each step until OUT changes by under 0.1% in a period, with at most 400 periods. On the copy the steps slow from about 30 periods to 255 and 320 periods at the folds. The proof compares the folds within 10% plus half of each fold's step and the gains only a step away from the folds, leaving out the steps between the model's fold and the transistor level's. The copy folds at 246 mV and 226 mV (tt, 1×) and 126 mV and 114 mV (0.5×). The describing form agrees on the loop in all four cases and places three of four folds within the tolerance, but misses the 0.2 dB by up to 0.78 dB, a listed miss (pending yanora:proof:hysteresis).
