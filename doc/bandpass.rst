@@ -285,7 +285,7 @@ Each row is the worst of its schematic figure over the corners and samples that 
 
 The stretch rows print f0_sigma at 1.53% (60 samples at tt, against 1%), the integrated output noise from 0.5 MHz to 2 MHz at 506 µV to 539 µV (tt 527 µV), and the trim ratio (2.28× at slow, 1.03× at tt, 0.50× at fast). The area row waits for the layout.
 
-The project's rows are stretch rows with a goal on each schematic figure, because a row without a layout fails and the locked pending list holds no row for them. The goals gate CI now. The misses of the locked rows f0 and thd_mc_fast stand in the pending list under their own rows.
+The project's rows are stretch rows with a goal on each schematic figure, because a row without a layout fails and the locked pending list holds no row for them. The goals gate CI now. The locked row thd_mc_fast misses on the schematic, and its miss stands in the pending list as bandpass:spec:thd_mc_fast/schematic. The f0 row's miss with no OUT load stands under bandpass:spec:f0.
 
 THD at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~

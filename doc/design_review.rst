@@ -185,7 +185,7 @@ The fifth review wired the landed OTA cells as the plan's filter. Its cases are 
      - The τQ proof on the Q = 30 copy at 0.5× IBIAS (θp 0.27° at tt at its f0, τQ 1.17), where the predicted Q is within 0.3% of the fit at three corners and a reversed or doubled θp moves it by −25% and +20%. ``tests/test_proofs.py`` holds both the proof and that the reversed and doubled values fall outside 5%.
    * - W3
      - The loop OTA's offset adds second harmonic at the fast trimmed bias, and thd_mc draws mismatch only at tt.
-     - The locked row thd_mc_fast, 20 samples at the fast corner. It misses on the schematic: 6 of 20 samples read over 1%, worst 1.50%, because samples whose f0 sits high trim deeper. It stands in the pending list as bandpass:spec:thd_mc_fast, with the lever that the sizing search must take.
+     - The locked row thd_mc_fast, 20 samples at the fast corner. It misses on the schematic: 6 of 20 samples read over 1%, worst 1.50%, because samples whose f0 sits high trim deeper. It stands in the pending list as bandpass:spec:thd_mc_fast/schematic, with the lever that the sizing search must take.
    * - W4
      - Near a fold the envelope slows without bound, so a fixed settling count places the transistor-level jump wrongly, and steps between the two folds read far apart.
      - The hysteresis study settles each step until OUT changes by under 0.1% in a period, with at most 400 periods. On the copy the steps slow from about 30 periods to 255 and 320 periods at the folds. The proof compares the folds within 10% plus half of each fold's step and the gains only a step away from the folds, leaving out the steps between the model's fold and the transistor level's. The copy folds at 246 mV and 226 mV (tt, 1×) and 126 mV and 114 mV (0.5×). The describing form agrees on the loop in all four cases and places three of four folds within the tolerance, but misses the 0.2 dB by up to 0.78 dB, a listed miss (pending yanora:proof:hysteresis).
