@@ -79,7 +79,7 @@ The second review worked its cases from the plan alone. The filter is not built 
      - OUT is the resonator node, so any load capacitance adds to C7. A 0.5 pF load lowers f0 by 1/√1.25 and raises Q by 1.118, which puts the slow corner at 0.73 MHz, beyond the 2.5 times trim range, and Q at 11.5.
      - medium
      - The filter will state an OUT load capacitance range in its port table and datasheet, every filter bench will carry the nominal load, the sizing search will count it in C7, and both ends of the range will be run.
-     - Every filter bench carries ``.param cload=0.1p`` on OUT, and the filter record counts it in C7. The ac bench holds the f0 row at 0.1 pF, and the row fails at fast with no OUT load (see W1). The project row tuning_load holds the trim at 0 pF and 0.2 pF, and f0_load prints the untrimmed f0 there. The port table of the design note "Bandpass filter" states the range.
+     - Every filter bench carries ``.param cload=0.1p`` on OUT, and the filter record counts it in C7. W1 gives the load at which the f0 row is held and where it fails. The project row tuning_load holds the trim at 0 pF and 0.2 pF, and f0_load prints the untrimmed f0 there. The port table of the design note "Bandpass filter" states the range.
    * - S3
      - Every OTA is referred to VCM while C6 and C7 return to VSS. With ripple v on VCM and IN, the node equations at f0 (C6 = C7, gm2 = gm3 = ω0·C, gm5 = gm3/10) give vo = (11 − 10j)·v, about 15 times. A high-value divider on VCM therefore lets a few millivolts of supply ripple reach OUT at tens of millivolts.
      - medium
